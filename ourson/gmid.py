@@ -1,0 +1,217 @@
+"""gm/ID tables of the kit's core devices, swept in ngspice."""
+
+import argparse
+import os
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+DEVICES = {
+    "sky130_fd_pr__nfet_01v8": "n",
+    "sky130_fd_pr__pfet_01v8": "p",
+    "sky130_fd_pr__pfet_01v8_lvt": "p",
+}
+LENGTHS_UM = (0.5, 1, 2, 4, 8)
+WIDTH_UM = 1.0
+VDS_V = 0.6
+VGS_STOP_V = 1.8
+VGS_STEP_V = 0.01
+CORNER = "tt"
+TEMPERATURE_C = 27
+PARAMETERS = ("id", "gm", "gds", "vth", "vdsat", "cgg")
+COLUMNS = (
+    "l_um",
+    "vgs_v",
+    "id_per_w_a_per_um",
+    "gm_over_id_per_v",
+    "gds_over_id_per_v",
+    "gm_over_gds",
+    "vth_v",
+    "vdsat_v",
+    "cgg_per_w_f_per_um",
+)
+SUMMARY_GM_OVER_ID = (5, 10, 15, 20)
+
+DEFAULT_OUT = Path(__file__).resolve().parent.parent / "data" / "gmid"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+def kit_library():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    library = root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        raise FileNotFoundError(f"kit library not found: {library}")
+    return library
+
+
+def instance_name(device, index):
+    return f"x{DEVICES[device]}{index}"
+
+
+def vector(device, index, parameter):
+    return f"@m.{instance_name(device, index)}.m{device}[{parameter}]"
+
+
+def deck(library):
+    """One sweep for every device and length. PMOS sources sit at ground with the gate and drain driven negative."""
+    lines = [
+        "gm/ID sweep",
+        f".lib {library} {CORNER}",
+        f".temp {TEMPERATURE_C}",
+        "vgs gn 0 0",
+        "egp gp 0 gn 0 -1",
+        f"vdn dn 0 {VDS_V}",
+        f"vdp dp 0 {-VDS_V}",
+    ]
+    junction = f"ad={WIDTH_UM * 0.29:g} as={WIDTH_UM * 0.29:g} pd={2 * (WIDTH_UM + 0.29):g} ps={2 * (WIDTH_UM + 0.29):g}"
+    for device, polarity in DEVICES.items():
+        for index, length in enumerate(LENGTHS_UM):
+            lines.append(
+                f"{instance_name(device, index)} d{polarity} g{polarity} 0 0 {device} "
+                f"w={WIDTH_UM:g} l={length:g} nf=1 mult=1 m=1 {junction}"
+            )
+    saved = [vector(device, index, parameter)
+             for device in DEVICES for index in range(len(LENGTHS_UM)) for parameter in PARAMETERS]
+    lines += [".control"]
+    lines += [f"save {name}" for name in saved]
+    lines += [
+        f"dc vgs 0 {VGS_STOP_V} {VGS_STEP_V}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata sweep.txt all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_sweep(path):
+    text = Path(path).read_text().splitlines()
+    if len(text) < 2:
+        raise ValueError(f"{path}: no sweep data")
+    names = text[0].split()
+    rows = np.array([[float(value) for value in line.split()] for line in text[1:] if line.strip()])
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise ValueError(f"{path}: {len(names)} names but rows of shape {rows.shape}")
+    columns = {}
+    for position, name in enumerate(names):
+        columns.setdefault(name.lower(), rows[:, position])
+    return columns
+
+
+def run_sweep(work):
+    work = Path(work)
+    (work / ".spiceinit").write_text(SPICEINIT)
+    (work / "sweep.sp").write_text(deck(kit_library()))
+    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=work, capture_output=True, text=True)
+    (work / "sweep.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not (work / "sweep.txt").is_file():
+        raise RuntimeError(f"ngspice failed (code {result.returncode}), log in {work / 'sweep.log'}")
+    return read_sweep(work / "sweep.txt")
+
+
+def table(columns, device):
+    """Rows of one device, magnitudes only, so NMOS and PMOS read alike."""
+    vgs = columns["v-sweep"]
+    points = round(VGS_STOP_V / VGS_STEP_V) + 1
+    if vgs.size != points or abs(vgs[-1] - VGS_STOP_V) > 1e-9:
+        raise RuntimeError(f"sweep stopped early: {vgs.size} of {points} points")
+    blocks = []
+    for index, length in enumerate(LENGTHS_UM):
+        value = {parameter: np.abs(columns[vector(device, index, parameter).lower()]) for parameter in PARAMETERS}
+        current = value["id"]
+        if not np.all(np.isfinite(current)) or current.max() <= 0:
+            raise RuntimeError(f"{device} at L {length} um carried no current")
+        current = np.maximum(current, 1e-30)
+        blocks.append(np.column_stack([
+            np.full_like(vgs, length),
+            vgs,
+            current / WIDTH_UM,
+            value["gm"] / current,
+            value["gds"] / current,
+            value["gm"] / np.maximum(value["gds"], 1e-30),
+            value["vth"],
+            value["vdsat"],
+            value["cgg"] / WIDTH_UM,
+        ]))
+    return np.vstack(blocks)
+
+
+def write_table(path, rows, device):
+    header = [
+        "# Generated by ourson/gmid.py (python -m ourson.gmid); do not edit.",
+        f"# {device}, {CORNER}, {TEMPERATURE_C} C, W {WIDTH_UM:g} um, |Vds| {VDS_V} V, bulk tied to source;"
+        " voltages and currents are magnitudes",
+        ",".join(COLUMNS),
+    ]
+    body = [",".join(f"{value:.6g}" for value in row) for row in rows]
+    path.write_text("\n".join(header + body) + "\n")
+
+
+def load(device, directory=DEFAULT_OUT):
+    """Committed table of one device, one row a point, columns in the order of COLUMNS."""
+    path = Path(directory) / f"{device}.csv"
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or tuple(lines[0].split(",")) != COLUMNS:
+        raise ValueError(f"{path}: unexpected header")
+    rows = np.array([[float(value) for value in line.split(",")] for line in lines[1:]])
+    if rows.ndim != 2 or rows.shape[1] != len(COLUMNS) or not np.all(np.isfinite(rows)):
+        raise ValueError(f"{path}: malformed rows")
+    return rows
+
+
+def point(rows, length, gm_over_id):
+    """Last crossing of one gm/ID on the way into strong inversion: (vgs, id per um, vth, vdsat, gm/gds)."""
+    block = rows[rows[:, 0] == length]
+    ratio = block[:, 3]
+    crossings = np.flatnonzero((ratio[:-1] >= gm_over_id) & (ratio[1:] < gm_over_id))
+    if crossings.size == 0:
+        return None
+    index = crossings[-1]
+    fraction = (ratio[index] - gm_over_id) / (ratio[index] - ratio[index + 1])
+    pick = lambda column: float(block[index, column] + fraction * (block[index + 1, column] - block[index, column]))
+    return pick(1), pick(2), pick(6), pick(7), pick(5)
+
+
+def summary(tables):
+    lines = [f"{'device':30s} {'L um':>5s} {'gm/ID':>5s} {'Vgs V':>6s} {'ID/W uA/um':>10s} "
+             f"{'Vth V':>6s} {'Vdsat V':>7s} {'gm/gds':>7s}"]
+    for device, rows in tables.items():
+        for length in LENGTHS_UM:
+            for gm_over_id in SUMMARY_GM_OVER_ID:
+                found = point(rows, length, gm_over_id)
+                if found is None:
+                    continue
+                vgs, current, vth, vdsat, gain = found
+                lines.append(f"{device:30s} {length:5g} {gm_over_id:5d} {vgs:6.3f} {current * 1e6:10.4g} "
+                             f"{vth:6.3f} {vdsat:7.3f} {gain:7.1f}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=Path("data/gmid"))
+    parser.add_argument("--keep", type=Path, help="keep the ngspice deck, log and sweep here")
+    args = parser.parse_args(argv)
+
+    if args.keep:
+        args.keep.mkdir(parents=True, exist_ok=True)
+        columns = run_sweep(args.keep)
+    else:
+        with tempfile.TemporaryDirectory() as work:
+            columns = run_sweep(work)
+
+    args.out.mkdir(parents=True, exist_ok=True)
+    tables = {}
+    for device in DEVICES:
+        tables[device] = table(columns, device)
+        write_table(args.out / f"{device}.csv", tables[device], device)
+    print(summary(tables))
+    print(f"wrote {len(tables)} tables to {args.out}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

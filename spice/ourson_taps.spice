@@ -1,0 +1,92 @@
+* Ourson-Taps analog top level
+* Tap k owns as many units as its coefficient, so its switch pair is sized by units.
+* clk is the buffered clock. It also clocks the delay line, so every bit leaves
+* its flip-flop a clock-to-q after the retiming latches have closed.
+.subckt ourson_taps vdd vss vref clk_in clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 trim0 trim1 trim2 trim3 outp outn
+
+* BIAS AND ARRAY
+xbias vdd vss vref trim0 trim1 trim2 trim3 ref vbp vcas vlow vcasc bias
+xarray vdd vbp vcas ref tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail8 tail9 tail10 tail11 tail12 tail13 tail14 tail15 tail16 tail17 tail18 tail19 tail20 tail21 tail22 tail23 tail24 tail25 tail26 tail27 tail28 tail29 tail30 tail31 unit_array
+
+* CLOCK
+xclock clk_in clk clkb vdd vss clock_buffer
+
+* TAPS
+xtap0 d0 clk clkb vlow vcasc tail0 outp outn vdd vss tap units=1
+xtap1 d1 clk clkb vlow vcasc tail1 outp outn vdd vss tap units=2
+xtap2 d2 clk clkb vlow vcasc tail2 outp outn vdd vss tap units=4
+xtap3 d3 clk clkb vlow vcasc tail3 outp outn vdd vss tap units=6
+xtap4 d4 clk clkb vlow vcasc tail4 outp outn vdd vss tap units=9
+xtap5 d5 clk clkb vlow vcasc tail5 outp outn vdd vss tap units=12
+xtap6 d6 clk clkb vlow vcasc tail6 outp outn vdd vss tap units=15
+xtap7 d7 clk clkb vlow vcasc tail7 outp outn vdd vss tap units=18
+xtap8 d8 clk clkb vlow vcasc tail8 outp outn vdd vss tap units=20
+xtap9 d9 clk clkb vlow vcasc tail9 outp outn vdd vss tap units=22
+xtap10 d10 clk clkb vlow vcasc tail10 outp outn vdd vss tap units=23
+xtap11 d11 clk clkb vlow vcasc tail11 outp outn vdd vss tap units=23
+xtap12 d12 clk clkb vlow vcasc tail12 outp outn vdd vss tap units=23
+xtap13 d13 clk clkb vlow vcasc tail13 outp outn vdd vss tap units=23
+xtap14 d14 clk clkb vlow vcasc tail14 outp outn vdd vss tap units=22
+xtap15 d15 clk clkb vlow vcasc tail15 outp outn vdd vss tap units=22
+xtap16 d16 clk clkb vlow vcasc tail16 outp outn vdd vss tap units=22
+xtap17 d17 clk clkb vlow vcasc tail17 outp outn vdd vss tap units=22
+xtap18 d18 clk clkb vlow vcasc tail18 outp outn vdd vss tap units=23
+xtap19 d19 clk clkb vlow vcasc tail19 outp outn vdd vss tap units=23
+xtap20 d20 clk clkb vlow vcasc tail20 outp outn vdd vss tap units=23
+xtap21 d21 clk clkb vlow vcasc tail21 outp outn vdd vss tap units=23
+xtap22 d22 clk clkb vlow vcasc tail22 outp outn vdd vss tap units=22
+xtap23 d23 clk clkb vlow vcasc tail23 outp outn vdd vss tap units=20
+xtap24 d24 clk clkb vlow vcasc tail24 outp outn vdd vss tap units=18
+xtap25 d25 clk clkb vlow vcasc tail25 outp outn vdd vss tap units=15
+xtap26 d26 clk clkb vlow vcasc tail26 outp outn vdd vss tap units=12
+xtap27 d27 clk clkb vlow vcasc tail27 outp outn vdd vss tap units=9
+xtap28 d28 clk clkb vlow vcasc tail28 outp outn vdd vss tap units=6
+xtap29 d29 clk clkb vlow vcasc tail29 outp outn vdd vss tap units=4
+xtap30 d30 clk clkb vlow vcasc tail30 outp outn vdd vss tap units=2
+xtap31 d31 clk clkb vlow vcasc tail31 outp outn vdd vss tap units=1
+
+* LOAD
+xload outp outn vss load
+
+* ESTIMATED WIRING
+* Placeholders until the array is drawn: 2 fF per unit on each tail, 0.2 pF per output rail,
+* 1 pF on each gate line and 0.3 pF on each clock rail.
+cwtail0 tail0 vdd 2f
+cwtail1 tail1 vdd 4f
+cwtail2 tail2 vdd 8f
+cwtail3 tail3 vdd 12f
+cwtail4 tail4 vdd 18f
+cwtail5 tail5 vdd 24f
+cwtail6 tail6 vdd 30f
+cwtail7 tail7 vdd 36f
+cwtail8 tail8 vdd 40f
+cwtail9 tail9 vdd 44f
+cwtail10 tail10 vdd 46f
+cwtail11 tail11 vdd 46f
+cwtail12 tail12 vdd 46f
+cwtail13 tail13 vdd 46f
+cwtail14 tail14 vdd 44f
+cwtail15 tail15 vdd 44f
+cwtail16 tail16 vdd 44f
+cwtail17 tail17 vdd 44f
+cwtail18 tail18 vdd 46f
+cwtail19 tail19 vdd 46f
+cwtail20 tail20 vdd 46f
+cwtail21 tail21 vdd 46f
+cwtail22 tail22 vdd 44f
+cwtail23 tail23 vdd 40f
+cwtail24 tail24 vdd 36f
+cwtail25 tail25 vdd 30f
+cwtail26 tail26 vdd 24f
+cwtail27 tail27 vdd 18f
+cwtail28 tail28 vdd 12f
+cwtail29 tail29 vdd 8f
+cwtail30 tail30 vdd 4f
+cwtail31 tail31 vdd 2f
+cwoutp outp vss 0.2p
+cwoutn outn vss 0.2p
+cwvbp vbp vdd 1p
+cwvcas vcas vdd 1p
+cwclk clk vss 0.3p
+cwclkb clkb vss 0.3p
+.ends ourson_taps
