@@ -76,6 +76,8 @@ xdut vdd 0 vref clk_in line_clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d1
 cnextp outp 0 2p
 cnextn outn 0 2p
 
+.save v(outp) v(outn) v(vdd) i(vsupply) v(line_clk) v(d0)
+
 .control
 * 132 periods: reset, 128 bits and the hold of the last one
 tran 1n 10.76u

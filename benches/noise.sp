@@ -1,0 +1,212 @@
+Ourson-Taps noise: in-band output noise at the static mid-scale code
+* Taps 0 to 15 on outp and 16 to 31 on outn is balanced, because the
+* coefficients are symmetric. The clock is held low, so every latch is
+* transparent and the operating point has no metastable latch. The noise of a
+* clocked circuit is estimated here from .noise at this static code.
+
+.include $ROOT/spice/ourson_taps.spice
+.include $ROOT/spice/bias.spice
+
+* SUPPLY AND REFERENCE
+vsupply vdd 0 {vdd}
+vreference vref_source 0 dc 0.6 ac 1
+rreference vref_source vref 1k
+
+* TRIM CODE 7
+vhigh trim_high 0 {vdd}
+rtrim0 trim_high trim0 1k
+rtrim1 trim_high trim1 1k
+rtrim2 trim_high trim2 1k
+rtrim3 0 trim3 1k
+
+* CLOCK HELD LOW
+vclock clk_in 0 0
+
+* MID-SCALE CODE
+vd0 d0_source 0 {vdd}
+rd0 d0_source d0 1k
+vd1 d1_source 0 {vdd}
+rd1 d1_source d1 1k
+vd2 d2_source 0 {vdd}
+rd2 d2_source d2 1k
+vd3 d3_source 0 {vdd}
+rd3 d3_source d3 1k
+vd4 d4_source 0 {vdd}
+rd4 d4_source d4 1k
+vd5 d5_source 0 {vdd}
+rd5 d5_source d5 1k
+vd6 d6_source 0 {vdd}
+rd6 d6_source d6 1k
+vd7 d7_source 0 {vdd}
+rd7 d7_source d7 1k
+vd8 d8_source 0 {vdd}
+rd8 d8_source d8 1k
+vd9 d9_source 0 {vdd}
+rd9 d9_source d9 1k
+vd10 d10_source 0 {vdd}
+rd10 d10_source d10 1k
+vd11 d11_source 0 {vdd}
+rd11 d11_source d11 1k
+vd12 d12_source 0 {vdd}
+rd12 d12_source d12 1k
+vd13 d13_source 0 {vdd}
+rd13 d13_source d13 1k
+vd14 d14_source 0 {vdd}
+rd14 d14_source d14 1k
+vd15 d15_source 0 {vdd}
+rd15 d15_source d15 1k
+vd16 d16_source 0 0
+rd16 d16_source d16 1k
+vd17 d17_source 0 0
+rd17 d17_source d17 1k
+vd18 d18_source 0 0
+rd18 d18_source d18 1k
+vd19 d19_source 0 0
+rd19 d19_source d19 1k
+vd20 d20_source 0 0
+rd20 d20_source d20 1k
+vd21 d21_source 0 0
+rd21 d21_source d21 1k
+vd22 d22_source 0 0
+rd22 d22_source d22 1k
+vd23 d23_source 0 0
+rd23 d23_source d23 1k
+vd24 d24_source 0 0
+rd24 d24_source d24 1k
+vd25 d25_source 0 0
+rd25 d25_source d25 1k
+vd26 d26_source 0 0
+rd26 d26_source d26 1k
+vd27 d27_source 0 0
+rd27 d27_source d27 1k
+vd28 d28_source 0 0
+rd28 d28_source d28 1k
+vd29 d29_source 0 0
+rd29 d29_source d29 1k
+vd30 d30_source 0 0
+rd30 d30_source d30 1k
+vd31 d31_source 0 0
+rd31 d31_source d31 1k
+
+* MACRO
+xdut vdd 0 vref clk_in clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 trim0 trim1 trim2 trim3 outp outn ourson_taps
+cline clk 0 64f
+cnextp outp 0 2p
+cnextn outn 0 2p
+
+.control
+* Vectors made by let belong to one plot, and every op opens a new one, so
+* results are carried between analyses in variables.
+op
+let level = v(vdd)
+set supply = $&level
+
+* FULL SCALE
+alter vd16 dc = $supply
+alter vd17 dc = $supply
+alter vd18 dc = $supply
+alter vd19 dc = $supply
+alter vd20 dc = $supply
+alter vd21 dc = $supply
+alter vd22 dc = $supply
+alter vd23 dc = $supply
+alter vd24 dc = $supply
+alter vd25 dc = $supply
+alter vd26 dc = $supply
+alter vd27 dc = $supply
+alter vd28 dc = $supply
+alter vd29 dc = $supply
+alter vd30 dc = $supply
+alter vd31 dc = $supply
+op
+let level = v(outp) - v(outn)
+set all_high = $&level
+alter vd0 dc = 0
+alter vd1 dc = 0
+alter vd2 dc = 0
+alter vd3 dc = 0
+alter vd4 dc = 0
+alter vd5 dc = 0
+alter vd6 dc = 0
+alter vd7 dc = 0
+alter vd8 dc = 0
+alter vd9 dc = 0
+alter vd10 dc = 0
+alter vd11 dc = 0
+alter vd12 dc = 0
+alter vd13 dc = 0
+alter vd14 dc = 0
+alter vd15 dc = 0
+alter vd16 dc = 0
+alter vd17 dc = 0
+alter vd18 dc = 0
+alter vd19 dc = 0
+alter vd20 dc = 0
+alter vd21 dc = 0
+alter vd22 dc = 0
+alter vd23 dc = 0
+alter vd24 dc = 0
+alter vd25 dc = 0
+alter vd26 dc = 0
+alter vd27 dc = 0
+alter vd28 dc = 0
+alter vd29 dc = 0
+alter vd30 dc = 0
+alter vd31 dc = 0
+op
+let level = v(outp) - v(outn)
+set all_low = $&level
+
+* MID-SCALE OPERATING POINT
+alter vd0 dc = $supply
+alter vd1 dc = $supply
+alter vd2 dc = $supply
+alter vd3 dc = $supply
+alter vd4 dc = $supply
+alter vd5 dc = $supply
+alter vd6 dc = $supply
+alter vd7 dc = $supply
+alter vd8 dc = $supply
+alter vd9 dc = $supply
+alter vd10 dc = $supply
+alter vd11 dc = $supply
+alter vd12 dc = $supply
+alter vd13 dc = $supply
+alter vd14 dc = $supply
+alter vd15 dc = $supply
+op
+let full_scale = ($all_high - $all_low) / 2
+let mid_p = v(outp)
+let mid_n = v(outn)
+let load_p_ua = 1e6 * @r.xdut.xload.xrp.x0.rbody[i]
+let load_n_ua = 1e6 * @r.xdut.xload.xrn.x0.rbody[i]
+let array_ua = load_p_ua + load_n_ua
+* The array current follows the resistor corner by design (vref over the
+* chain), so it is held to 250 uA scaled by the loads' own resistance here.
+let load_kohm = 1e3 * (mid_p / load_p_ua + mid_n / load_n_ua) / 2
+let expected_ua = 250 * 2.4 / load_kohm
+echo "full_scale_v = $&full_scale"
+echo "outp_v = $&mid_p"
+echo "outn_v = $&mid_n"
+echo "array_ua = $&array_ua"
+echo "load_kohm = $&load_kohm"
+set full_scale = $&full_scale
+let off_p = abs(mid_p / 0.3 - 1)
+let off_n = abs(mid_n / 0.3 - 1)
+let off_array = abs(array_ua / expected_ua - 1)
+let off_fs = abs(full_scale / 0.6 - 1)
+if off_p > 0.03 | off_n > 0.03 | off_array > 0.05 | off_fs > 0.03
+  echo "noise: operating point off mid-scale, no noise figure"
+  quit 1
+end
+
+* IN-BAND NOISE
+* the integrated totals are the current plot after the analysis
+noise v(outp, outn) vreference dec 50 20 20k
+let noise_uv = 1e6 * onoise_total
+let below = 20 * log10($full_scale / sqrt(2) / onoise_total)
+echo "noise_uv = $&noise_uv"
+echo "below_fs_db = $&below"
+.endc
+
+.end

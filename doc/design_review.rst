@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was broken by reviewers who saw only the requirements and the plan.
+Each finding below came with a failing case worked by hand, and the plan was
+fixed before any circuit was drawn. A second reading of the plan later added
+R11. The last column names the bench, test or row that covers the finding,
+or the later work that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - An NMOS follower from the reference stack's diode node into the chain
+       top had its drain below its source (0.36 V against 0.60 to 0.73 V at
+       ss_cold), so the loop rails and full scale collapses.
+     - serious
+     - The op-amp drives the gate line and the cascoded reference stack is the
+       pass device into the chain. The sense tap goes to the non-inverting
+       input because the pass stage inverts.
+     - ``loop`` bench (chain current against vref / R_sense, smallest
+       Vds - Vdsat of the bias devices at every corner); ``fullscale`` row
+       on a draw that trims high (trim bench over mismatch).
+   * - R2
+     - A pfet_01v8 input pair at 0.6 V common mode needs its tail above the
+       supply at ss_cold, and a pfet_01v8 switch leaves the unit stack 0.08 to
+       0.19 V short.
+     - serious
+     - pfet_01v8_lvt for the op-amp pair, the switches and their cascodes.
+       The units stay pfet_01v8 for matching.
+     - ``loop`` bench headroom with the largest tap steered to outp, at every
+       corner.
+   * - R3
+     - With one saturated switch per side, the tail charge taken at each
+       transition gives R_load * C_eff / T of 1e-3 to 2.7e-3, so 72 to 80 dB
+       SNDR against 88 dB.
+     - serious
+     - A common-gate lvt cascode above each switch, for an output-to-tail
+       isolation of at least 300.
+     - Tap block runs (tail excursion at a transition). The charge per
+       transition as a model input and the ``sndr`` row come with the
+       behavioural model (pending).
+   * - R4
+     - With no trim code at nominal, the first samples after reset carry the
+       whole gain error, 0.67% plus 0.8% drift against the 1% stream limit.
+     - serious
+     - FS(code) = 0.6 V * (1 + (code - 7)/70), so code 7 is nominal. The
+       stream bench holds code 7.
+     - ``test_trim.py`` trim table; ``stream`` bench prints first_error_pct;
+       ``test_stream.py`` and ``test_fir.py`` feed a 1.47% gain error that
+       must fail the 1% bar.
+   * - R5
+     - The fit divided volts by the nominal 2.4 kOhm, so the fitted currents
+       were 10 to 14% off at the resistor corners against a 0.5% limit.
+     - serious
+     - The fit and its reference are both in volts. The reference is each
+       tap's DC output step from the same run.
+     - ``test_trim.py`` known answer with loads of 2.70 and 2.08 kOhm;
+       ``fit`` row at every corner.
+   * - R6
+     - The gate line rides up with the supply ramp and was to be pulled down
+       by 25 uA, 1.6 to 4.1 us at ss_cold against the 2 us start-up limit.
+     - serious
+     - The op-amp's NMOS output stage drives the gate line, a start-up
+       pull-down holds vbp and vcas low until a replica unit conducts, and the
+       gate line is bounded to 45 pF.
+     - ``startup`` bench at every corner from zero initial conditions, with
+       the time at which vbp settles.
+   * - R7
+     - A bias that never starts "settles" at once against its own final value,
+       and its noise (the loads alone) passes even the stretch row.
+     - serious
+     - The startup bench compares with 0.6 V and fails when no crossing is
+       found. The noise bench checks its own operating point and takes dB
+       against the full scale it measures.
+     - Planted faults: the start-up device opened (fails ``startup``), the
+       gate line left undriven (fails ``noise`` through its operating-point
+       check).
+   * - R8
+     - The SNDR shares summed to -92.6 dBFS, not -95, and 2 ps of edge
+       asymmetry gives 93 dB, not 98.
+     - minor
+     - Shares of -105, -97, -100 and -100 dBFS, total -93.7 dBFS, so 90.7 dB,
+       with 1.5 ps of edge asymmetry.
+     - Model pytest per term, with the behavioural model (pending).
+   * - R9
+     - At ss_cold the 10 us ramp reaches 1.71 V at its last point, so a
+       crossing measure may find nothing and keep an old value.
+     - minor
+     - t0 = 10 us * 1.71 / vdd is computed in the deck, and every measure
+       must find its point.
+     - ``startup`` bench prints t0 (10.000 us at ss_cold).
+   * - R10
+     - Zero end coefficients hide a record cut short and a swap of zero taps.
+     - minor
+     - Every tap owns at least one unit, the record length is checked and
+       the swapped-tap case uses taps of unequal weight.
+     - ``test_coefficients.py``; ``test_trim.py`` swapped taps, truncated
+       record.
+   * - R11
+     - At the rising edge the delay line launches new bits while the clock
+       buffer, on a parallel path from clk_in, closes the 32 latches. With a
+       0.35 ns clock-to-q and latches closing at 0.6 ns a new bit passes, and
+       its tap switches half a period early. The stream bench cannot show it
+       when the co-simulation delay is an arbitrary default.
+     - serious
+     - The delay line is clocked from the clock buffer's own output (the
+       macro's ``clk`` pin), so a bit leaves its flip-flop a clock-to-q after
+       the latches close at every corner. The stream bench sets the
+       co-simulation delay to the kit flip-flop's least clock-to-q at the
+       corner and measures the margin from the latch clock edge to the tap
+       input.
+     - ``stream`` bench figure hold_margin_ns (project row
+       ``latch_hold``); the flow's hold constraint on the delay line comes
+       with the flow (pending).
+
+Not reached by the reviewers: the op-amp's phase margin with the gate line as
+its load, the vcas bias, latch metastability at reset release, the extraction
+share, the logic and the flow. The ``stability`` row, the stream from reset
+and the later work cover them.
