@@ -1,0 +1,180 @@
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ourson import stream, trim  # noqa: E402
+
+DECK = "trim.sp"
+LOG = "trim.log"
+SOURCE = "impulse_din.txt"
+LIBRARY = ROOT / "build" / "cosim" / "delay_line.so"
+OPEN_OHM = "1e12"              # a drive path that is switched out
+TAP_PINS = " ".join(f"d{k}" for k in range(trim.TAPS))
+TRIM_PINS = " ".join(f"trim{bit}" for bit in range(4))
+VECTORS = {"outp": "v(outp)", "outn": "v(outn)", "vdd": "v(vdd)", "clk": "v(line_clk)",
+           **{f"trim{bit}": f"v(trim{bit})" for bit in range(4)}}
+
+
+def corner_setting(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if value is None:
+        raise ValueError(f"SIGNOFF_{name} is not set; the bench runs under signoff")
+    return value
+
+
+def circuit(folder, header, netlist):
+    lines = [
+        "Ourson-Taps trim: impulse fit and full scale at one corner",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT}/spice/ourson_taps.spice"',
+        f'.include "{ROOT}/spice/bias.spice"',
+        "",
+        ".param period = {1/12.288e6}",
+        ".param clock_to_q = {vdd < 1.75 ? 0.44n : (vdd > 1.85 ? 0.18n : 0.28n)}",
+        f".param code = {trim.NOMINAL_CODE}",
+        f".param line_ohm = 1k fixed_ohm = {OPEN_OHM}",
+        "",
+        "* SUPPLY AND REFERENCE",
+        "vsupply vdd 0 {vdd}",
+        "vreference vref_source 0 0.6",
+        "rreference vref_source vref 1k",
+        "",
+        "* TRIM CODE",
+    ]
+    for bit in range(4):
+        level = f"floor(code/{1 << bit}) - 2*floor(code/{2 << bit})"
+        lines += [f"vtrim{bit} trim_source{bit} 0 {{vdd*({level})}}",
+                  f"rtrim{bit} trim_source{bit} trim{bit} 1k"]
+
+    lines += [
+        "",
+        "* CLOCK",
+        "* Low for the first half period and in every DC point, so the latches are transparent there.",
+        "vclock clock_source 0 pulse(0 {vdd} {period/2} 150p 150p {period/2-150p} {period})",
+        "rclock clock_source clk_in 100",
+        "",
+        "* DELAY LINE",
+        ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+        ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=150p t_fall=150p",
+        f'.model impulse_source d_source input_file="{folder / SOURCE}"',
+        f'.model line d_cosim simulation="{LIBRARY}" delay={{clock_to_q}}',
+        "astream [rst_n din] impulse_source",
+        "aclock [line_clk] [line_clk_digital] to_digital",
+        "aline [line_clk_digital rst_n din] [" + " ".join(f"q{k}" for k in reversed(range(trim.TAPS))) + "] line",
+        "aout [" + " ".join(f"q{k}" for k in range(trim.TAPS)) + "] ["
+        + " ".join(f"qa{k}" for k in range(trim.TAPS)) + "] to_analog",
+        "cline line_clk 0 64f",
+        *(f"rline{k} qa{k} d{k} {{line_ohm}}" for k in range(trim.TAPS)),
+        "",
+        "* DC LEVELS",
+        "* Point 0 holds every tap low, point k + 1 raises tap k alone and the last point raises all.",
+        "vselect select 0 0",
+    ]
+    last = trim.POINTS - 1
+    for k in range(trim.TAPS):
+        lines += [f"bfixed{k} fixed{k} 0 v = {{vdd}} * ((abs(v(select) - {k + 1}) < 0.5) || (v(select) > {last - 0.5}))",
+                  f"rfixed{k} fixed{k} d{k} {{fixed_ohm}}"]
+
+    lines += [
+        "",
+        "* MACRO",
+        f"xdut vdd 0 vref clk_in line_clk {TAP_PINS} {TRIM_PINS} outp outn ourson_taps",
+        "cnextp outp 0 2p",
+        "cnextn outn 0 2p",
+        "",
+        ".save " + " ".join(VECTORS.values()),
+    ]
+    return lines
+
+
+def records(stage, names):
+    return [f"wrdata {trim.record_name(stage, name)} {VECTORS[name]}" for name in names]
+
+
+def control(corner_temp, corner_vdd):
+    bits = trim.impulse_bits()
+    last = trim.POINTS - 1
+    above = " + ".join(f"(untrimmed gt {threshold:.15g})" for threshold in trim.code_thresholds())
+    return [
+        ".control",
+        "set num_threads = 1",
+        "",
+        "* IMPULSE AT TRIM CONDITIONS",
+        f"alterparam vdd = {trim.TRIM_VDD_V}",
+        "reset",
+        f"option temp = {trim.TRIM_TEMP_C}",
+        f"tran 1n {stream.stop_time(bits.size):.6e}",
+        *records("impulse", ("outp", "outn", "vdd")),
+        "",
+        "* DC LEVELS AT TRIM CONDITIONS",
+        f"alterparam line_ohm = {OPEN_OHM}",
+        "alterparam fixed_ohm = 1k",
+        "reset",
+        f"option temp = {trim.TRIM_TEMP_C}",
+        f"dc vselect 0 {last} 1",
+        *records("trim", VECTORS),
+        "",
+        "* CODE",
+        "* The thresholds come from choose_code, and the bench checks the code read back from the pins.",
+        "let level = v(outp) - v(outn)",
+        f"let untrimmed = (level[{last}] - level[0]) / 2",
+        f"let chosen = {trim.CODES - 1} - ({above})",
+        'set chosen = "$&chosen"',
+        "",
+        "* FULL SCALE AT THE CORNER",
+        f"alterparam vdd = {corner_vdd}",
+        "alterparam code = $chosen",
+        "reset",
+        f"option temp = {corner_temp}",
+        f"dc vselect 0 {last} {last}",
+        *records("corner", VECTORS),
+        ".endc",
+        ".end",
+    ]
+
+
+def run(folder, header, netlist, corner_temp, corner_vdd):
+    """Write the deck and its stimulus into folder and run ngspice once. Returns the log and CPU seconds."""
+    if not LIBRARY.exists():
+        raise ValueError(f"{LIBRARY} is missing, run make all")
+    (folder / SOURCE).write_text("\n".join(stream.source_lines(trim.impulse_bits())) + "\n")
+    for stage in trim.STAGES:
+        for name in VECTORS:
+            (folder / trim.record_name(stage, name)).unlink(missing_ok=True)
+
+    (folder / DECK).write_text("\n".join(circuit(folder, header, netlist) + [""] + control(corner_temp, corner_vdd)) + "\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / LOG, "w") as log:
+        done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL, env=os.environ | {"OMP_NUM_THREADS": "1"})
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    text = (folder / LOG).read_text(errors="replace")
+    if done.returncode != 0:
+        raise ValueError(f"ngspice exited with {done.returncode}, see {folder / LOG}")
+    return text, cpu
+
+
+def main():
+    folder = Path(corner_setting("DIR")).resolve()
+    corner_temp = float(corner_setting("TEMP"))
+    corner_vdd = float(corner_setting("VDD"))
+    text, cpu = run(folder, corner_setting("HEADER"), corner_setting("NETLIST"), corner_temp, corner_vdd)
+    print(f"trim: ngspice took {cpu:.1f} s of CPU", file=sys.stderr)
+    figures = trim.report(folder, text, corner_temp, corner_vdd)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if name != "code" else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, OSError) as error:
+        print(f"trim failed: {error}", file=sys.stderr)
+        sys.exit(1)
