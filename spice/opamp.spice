@@ -2,7 +2,7 @@
 .subckt opamp vdd vss inp inn out
 
 * TAIL BIAS
-* Beta multiplier on lvt devices, so it runs from about 1.4 V at ss_cold.
+* Beta multiplier on lvt devices, so it runs from about 1.1 V at ss_cold.
 xb1 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  ; gm/ID 10 at L 2, table pfet_01v8_lvt
 xb2 ng pg sb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8  ; 4 x xb1, gm/ID 16 at L 2, table pfet_01v8_lvt
 xrb vdd sb vss sky130_fd_pr__res_high_po_0p69 l=169 mult=1 m=1  ; 80 kOhm, 1.2 uA a branch at tt
@@ -10,11 +10,13 @@ xb3 pg ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 p
 xb4 ng ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 mult=1  ; gm/ID 15 at L 2, table nfet_01v8
 
 * START-UP
-* kick is high while the beta multiplier carries no current. It injects from pg into ng,
-* and it ties n1 to out, so the Miller capacitor holds no charge when the stage wakes up.
+* kick is high while the beta multiplier carries no current. It pulls pg to vss, because
+* the tail gates couple pg up with the supply ramp and a weak injection from pg into ng
+* left the tail dead until 1.6 V at ss_cold. It also ties n1 to out, so the Miller
+* capacitor holds no charge when the stage wakes up.
 xs1 kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1  ; weak pull-up, 0.5 uA at tt
 xs2 kick ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 mult=1  ; copy of xb4, beats xs1 once biased
-xs3 pg kick ng vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1
+xs3 pg kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1  ; narrow, only has to beat the coupling of pg to the ramp
 xs5 n1 kick out vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1
 
 * INPUT STAGE

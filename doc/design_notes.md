@@ -1,0 +1,94 @@
+# Design notes
+
+Each note is a failure met while building the first cut, with its cause and
+the fix that went in. Figures come from the block runs or benches named in
+the note.
+
+## Coefficients
+
+### Rounded remez sets stopped near 46 dB
+Remez designs scaled to a sum near 500 and rounded, then improved by moving
+one unit between taps, never passed 46.3 dB from 1.536 to 6.144 MHz. The
+cause is the rule that every tap owns at least one unit: the end taps sit on
+the floor of 1, and single-unit moves cannot leave that local optimum. We now
+solve the integer minimax problem directly as a mixed-integer program (scipy
+`milp`) for the sums 490, 500 and 510, which gives 49.2 dB at a sum of 490.
+
+## Bias
+
+### Loop gain read at the op-amp output was too low
+Breaking the loop at vbp read only 27 dB at DC. The op-amp also drives vcas
+through its replica, a second path into the chain that stays closed when only
+vbp is broken. The loop deck now breaks the loop at the chain top, which every
+path passes, and reads 75 dB.
+
+### Input error while the supply ramps
+The gate line rides vdd, but the Miller capacitor returned to the
+ground-referenced first-stage output, so the input stage needed 0.2 V of error
+to supply the capacitor's current and the chain top overshot to 0.93 V. A
+5 pF capacitor from vdd into the mirror diode cancels half of that current.
+10 pF cancelled more but cost 10 degrees of phase margin. A first version fed
+a separate unbiased diode, whose discharge decayed as 1/t and left a 1.7%
+error 6 us after the ramp, so the capacitor now goes into the biased diode.
+
+### Clamping the mirror while the bias is dead
+Clamping the mirror diode while the bias was dead left its capacitor
+uncharged, and at wake-up the chain top overshot to 1.37 V at ss_cold. The
+clamp was removed and the Miller node is tied to the output instead while the
+bias is dead.
+
+### Start-up pull-downs fought the op-amp
+Pull-downs of W 1 L 0.5 on vbp and vcas beat the op-amp's 19 uA pull-up and
+toggled against the loop from 8.5 to 12 us of the ramp. Long devices (L 4)
+hold the lines against the ramp but lose to the op-amp once it runs.
+
+### A failed operating point passed silently
+A floating node in a stand-in bench made ngspice fall back from its operating
+point without an error, and the run still printed a chain error of 0.4%. The
+loop and startup decks now check their operating point and exit non-zero when
+it is wrong.
+
+## Tap and switch rails
+
+### Switch gates crossed high
+The driver's pull-down to vlow starts only once q passes vlow plus a
+threshold, while the pull-up starts as soon as qb leaves vdd, so the rising
+gate led and both switches were off for a moment near 1.3 V. Each pull-up is
+now in series with a PMOS gated by the other switch gate, so a gate rises only
+after the other has fallen and the gates cross at vlow.
+
+### Switch cascode out of saturation
+The first switch cascode (lvt W 0.5 L 2, well on vdd) needed 1.05 V of
+source-gate voltage at ss_cold and had a Vdsat of 0.28 to 0.36 V against
+0.26 V of room with a 0.62 V output. The wells of the switches and cascodes
+now sit on the tail, the cascode is W 0.85 L 1, and its source target was
+raised to 0.92 V.
+
+### Switch out of saturation at ff_hot
+The vlow shunt regulator was unbalanced with no charge to absorb, which left
+vlow 0.1 V under its replica and the switch with 0.15 V across it (-42 mV of
+margin at ff_hot). The regulator now runs at a mirror ratio of 4 with an
+8-unit pull-up, balanced at zero load.
+
+## Benches
+
+### Array current at the resistor corners
+The noise deck first held the array current to 250 uA within 5%, which failed
+at ss_cold (229 uA) and ff_hot (280 uA) on a working circuit. The array current
+is vref over the sense resistance, scaled by the unit ratio, so it follows the
+res_high_po corner by design while full scale does not. The deck now holds the
+array current to 250 uA scaled by the load resistance it measures, and keeps
+the checks of both outputs at 0.30 V and of full scale at 0.6 V within 3%.
+
+### Stream run time at ss_cold
+The whole-circuit stream took 14 minutes at tt, 17 at ff_hot and passed the
+bench's 20-minute limit at ss_cold. KLU instead of the default sparse solver,
+and a 10 ns print step instead of 1 ns (the time step still follows the
+edges), halved the run time. On a 1.5 us check at ff_hot the output samples
+moved by less than 1e-4 % of full scale.
+
+### d_cosim vector order
+The first delay-line wrapper took its clock from bit 0 of the input vector,
+and the outputs came out reversed. d_cosim maps the first node of a vector to
+its most significant bit, so the wrapper now reads {clk, rst_n, din} from bits
+2 to 0 and the deck lists q31 first.
