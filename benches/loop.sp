@@ -152,8 +152,64 @@ if abs(swing - 0.9061) > 0.03
   set failed = 1
 end
 
-* HEADROOM AT CODES 0 AND 15
+* HEADROOM OF THE LARGEST TAP
+* Every tap is steered to outp and vref is raised to 0.62 V, so outp sits at the top of
+* its range at code 7. Each case below expects a different output, so a failed operating
+* point, which leaves the previous case's vectors in place, fails its check.
 set headroom_value = 1
+set worst_device = none
+set worst_case = none
+foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alter vd$index dc=$supply_value
+end
+alter vreference dc=0.62
+op
+let top = v(outp)/v(vref)
+if abs(top - 1) > 0.03 | v(outn) > 0.01
+  echo "error: outp $&top of vref with every tap on outp, expected 1"
+  set failed = 1
+end
+let tail_voltage = v(xdut.tail10)
+echo "code 7 tail10 at $&tail_voltage V, outp at 0.62 V"
+foreach device xarray.xs10 xarray.xc10 xbias.xswitch.xsfeed xbias.xswitch.xcfeed xbias.xswitch.xsref xbias.xswitch.xcref xbias.xswitch.xstail xbias.xswitch.xctail xbias.xswitch.xsup xbias.xswitch.xcup
+  let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin_mv = 1000*margin
+  echo "code 7 margin $device $&margin_mv mV"
+  if margin < $headroom_value
+    set headroom_value = "$&margin"
+    set worst_device = $device
+    set worst_case = 7
+  end
+end
+foreach device xtap10.xswitchp xtap10.xcascodep xbias.xswitch.xswitch xbias.xswitch.xcascode xbias.xswitch.xpin xbias.xswitch.xpref
+  let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin_mv = 1000*margin
+  echo "code 7 margin $device $&margin_mv mV"
+  if margin < $headroom_value
+    set headroom_value = "$&margin"
+    set worst_device = $device
+    set worst_case = 7
+  end
+end
+foreach device xbias.xswitch.xnref xbias.xswitch.xnswitch xbias.xswitch.xncascode xbias.xswitch.xnlevel xbias.xswitch.xnminus xbias.xswitch.xnplus xbias.xswitch.xshunt
+  let margin = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin_mv = 1000*margin
+  echo "code 7 margin $device $&margin_mv mV"
+  if margin < $headroom_value
+    set headroom_value = "$&margin"
+    set worst_device = $device
+    set worst_case = 7
+  end
+end
+foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  if $index = 10
+    continue
+  end
+  alter vd$index dc=0
+end
+alter vreference dc=0.6
+
+* HEADROOM OF THE BIAS AT CODES 0 AND 15
 foreach code 0 15
   if $code = 0
     alter vtrim0 dc=0
@@ -166,12 +222,20 @@ foreach code 0 15
     alter vtrim3 dc=$supply_value
   end
   op
-  foreach device xarray.xsref xarray.xcref xarray.xs10 xarray.xc10 xbias.xreps xbias.xrepc xbias.xshiftp
+  let swing = (v(outn) - v(outp))/v(vref)
+  let expected = 0.9061*(1 + ($code - 7)/70)
+  if abs(swing - expected) > 0.03
+    echo "error: output $&swing of vref with tap 10 on outp at code $code, expected $&expected"
+    set failed = 1
+  end
+  foreach device xarray.xsref xarray.xcref xbias.xreps xbias.xrepc xbias.xshiftp
     let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
     let margin_mv = 1000*margin
     echo "code $code margin $device $&margin_mv mV"
     if margin < $headroom_value
       set headroom_value = "$&margin"
+      set worst_device = $device
+      set worst_case = $code
     end
   end
   foreach device xbias.xamp.xb1 xbias.xamp.xb2 xbias.xamp.xt1 xbias.xamp.xt2 xbias.xamp.xp1 xbias.xamp.xp2 xbias.xamp.xo2
@@ -180,6 +244,8 @@ foreach code 0 15
     echo "code $code margin $device $&margin_mv mV"
     if margin < $headroom_value
       set headroom_value = "$&margin"
+      set worst_device = $device
+      set worst_case = $code
     end
   end
   foreach device xbias.xrepn xbias.xshiftn xbias.xamp.xb3 xbias.xamp.xb4 xbias.xamp.xm1 xbias.xamp.xm2 xbias.xamp.xo1
@@ -188,10 +254,13 @@ foreach code 0 15
     echo "code $code margin $device $&margin_mv mV"
     if margin < $headroom_value
       set headroom_value = "$&margin"
+      set worst_device = $device
+      set worst_case = $code
     end
   end
 end
 let headroom_mv = 1000*$headroom_value
+echo "least margin at $worst_device, code $worst_case"
 echo "headroom_mv = $&headroom_mv"
 
 * LOOP GAIN AT CODES 0 AND 15
