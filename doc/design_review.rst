@@ -25,8 +25,9 @@ or the later work that will.
        pass device into the chain. The sense tap goes to the non-inverting
        input because the pass stage inverts.
      - ``loop`` bench (chain current against vref / R_sense, smallest
-       Vds - Vdsat of the bias devices at every corner); ``fullscale`` row
-       on a draw that trims high (trim bench over mismatch).
+       Vds - Vdsat of the bias devices at codes 0 and 15 at every corner,
+       project row ``headroom`` of at least 50 mV); ``fullscale`` row over
+       mismatch (trim bench).
    * - R2
      - A pfet_01v8 input pair at 0.6 V common mode needs its tail above the
        supply at ss_cold, and a pfet_01v8 switch leaves the unit stack 0.08 to
@@ -34,8 +35,9 @@ or the later work that will.
      - serious
      - pfet_01v8_lvt for the op-amp pair, the switches and their cascodes.
        The units stay pfet_01v8 for matching.
-     - ``loop`` bench headroom with the largest tap steered to outp, at every
-       corner.
+     - ``loop`` bench at every corner: trim code 7, every tap on outp and
+       vref at 0.62 V, so outp sits at 0.62 V, with every device of the
+       largest tap's stack checked (project row ``headroom``).
    * - R3
      - With one saturated switch per side, the tail charge taken at each
        transition gives R_load * C_eff / T of 1e-3 to 2.7e-3, so 72 to 80 dB
