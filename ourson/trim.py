@@ -1,8 +1,12 @@
 """Full-scale trim arithmetic and the least-squares fit of the tap steps."""
 
 import numbers
+import re
+from pathlib import Path
 
 import numpy as np
+
+from ourson import fir, stream
 
 CODES = 16
 NOMINAL_CODE = 7
@@ -123,3 +127,192 @@ def fit_error_pct(fitted, reference):
     if scale == 0:
         raise ValueError("reference steps are all zero")
     return float(100 * np.abs(fitted - reference).max() / scale)
+
+
+# CODE SEARCH IN THE SIMULATOR
+
+def code_thresholds(target_v=TARGET_V):
+    """Untrimmed full scales at which choose_code steps down by one, ascending.
+
+    choose_code(v) is 15 minus the number of thresholds below v, so a control
+    script can pick the code without a copy of the rule. Each threshold is
+    found by bisection on choose_code itself.
+    """
+    target_v = _positive(target_v, "target full scale")
+    low, high = target_v / 2, 2 * target_v
+    if choose_code(low, target_v) != CODES - 1 or choose_code(high, target_v) != 0:
+        raise ValueError("the trim range does not fit inside the search bracket")
+    thresholds = []
+    for code in range(CODES - 1, 0, -1):
+        below, above = low, high
+        for _ in range(100):
+            middle = (below + above) / 2
+            if choose_code(middle, target_v) >= code:
+                below = middle
+            else:
+                above = middle
+        thresholds.append((below + above) / 2)
+    return np.array(thresholds)
+
+
+def code_from_pins(pin_volts, vdd, tolerance=0.05):
+    """Trim code read back from the four pin voltages, trim0 first."""
+    pins = _vector(pin_volts, "trim pin voltages")
+    vdd = _positive(vdd, "supply")
+    if pins.size != 4:
+        raise ValueError(f"expected 4 trim pins, got {pins.size}")
+    high = np.abs(pins - vdd) < tolerance * vdd
+    low = np.abs(pins) < tolerance * vdd
+    if not np.all(high | low):
+        raise ValueError(f"a trim pin sits between the rails: {pins}")
+    return int(sum(1 << bit for bit in range(4) if high[bit]))
+
+
+# RUN RECORDS
+
+TRIM_TEMP_C = 27
+TRIM_VDD_V = 1.8
+POINTS = TAPS + 2              # all low, each tap alone, all high
+TRIM_SELECT = np.arange(POINTS)
+CORNER_SELECT = np.array([0, POINTS - 1])
+OUTPUT_RANGE_V = (-1e-3, 0.7)  # the side with every tap off rests on its load at 0 V
+COMMON_RANGE_V = (0.45, 0.75)  # outp + outn, the whole array current in the loads
+CLOCK_LOW_FRACTION = 0.1
+SUPPLY_TOLERANCE_V = 1e-3
+# The impulse and the DC sweep run after different resets. A redrawn mismatch
+# sample moves the all-zeros level by millivolts, so the two must agree closely.
+SAME_DRAW_V = 1e-3 * TARGET_V
+STAGES = ("impulse", "trim", "corner")
+POINT_VECTORS = ("outp", "outn", "vdd", "clk", "trim0", "trim1", "trim2", "trim3")
+
+# An operating point that needed the transient fallback is refused, because a
+# latch can be left half way and the point is then no DC level.
+FAILURE = re.compile(
+    r"error|fatal|abort|timestep too small|transient op|iteration limit|singular|"
+    r"could not|cannot|unable to|undefined|no such|not a valid|not found",
+    re.IGNORECASE)
+TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (\S+)", re.MULTILINE)
+
+
+def record_name(stage, vector):
+    return f"{stage}_{vector}.txt"
+
+
+def simulator_failures(text):
+    """Lines of an ngspice log that void its results."""
+    return [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+
+
+def analysis_temperatures(text):
+    """Temperature of every analysis in an ngspice log, in order."""
+    found = []
+    for value in TEMPERATURE.findall(text):
+        try:
+            found.append(float(value))
+        except ValueError:
+            raise ValueError(f"unreadable analysis temperature {value!r}") from None
+    return found
+
+
+def check_temperatures(text, expected, tolerance=0.01):
+    found = analysis_temperatures(text)
+    if len(found) != len(expected) or any(abs(a - b) > tolerance for a, b in zip(found, expected)):
+        raise ValueError(f"analyses ran at {found} C, expected {list(expected)} C")
+
+
+def load_points(folder, stage, select):
+    """Vectors of one DC sweep, refusing a sweep that did not visit exactly these select values."""
+    select = np.asarray(select, dtype=float)
+    points = {"select": select}
+    for name in POINT_VECTORS:
+        swept, values = fir.load_samples(Path(folder) / record_name(stage, name))
+        if swept.size != select.size or np.any(np.abs(swept - select) > 1e-6):
+            raise ValueError(f"{stage}: {name} was swept over {swept}, not {select}")
+        points[name] = values
+    return points
+
+
+def check_points(points, vdd, stage=""):
+    """Refuse DC points that cannot be a biased circuit with transparent latches at this supply."""
+    outp, outn = points["outp"], points["outn"]
+    if np.any(np.abs(points["vdd"] - vdd) > SUPPLY_TOLERANCE_V):
+        raise ValueError(f"{stage}: supply at {points['vdd']} V, expected {vdd} V")
+    if np.any(points["clk"] > CLOCK_LOW_FRACTION * vdd):
+        raise ValueError(f"{stage}: the latch clock is not low at every point")
+    low, high = OUTPUT_RANGE_V
+    if np.any((outp <= low) | (outp >= high) | (outn <= low) | (outn >= high)):
+        raise ValueError(f"{stage}: an output lies outside {low} to {high} V")
+    low, high = COMMON_RANGE_V
+    common = outp + outn
+    if np.any((common < low) | (common > high)):
+        raise ValueError(f"{stage}: outp + outn of {common.min():.4f} to {common.max():.4f} V is outside {low} to {high} V")
+
+
+def point_code(points, vdd, stage=""):
+    """The one trim code that every point of a sweep was run at."""
+    codes = {code_from_pins([points[f"trim{bit}"][index] for bit in range(4)], vdd)
+             for index in range(points["select"].size)}
+    if len(codes) != 1:
+        raise ValueError(f"{stage}: the trim code changed during the sweep: {sorted(codes)}")
+    return codes.pop()
+
+
+def dc_steps(levels):
+    """Each tap's step, the all-ones and the all-zeros level, from the sweep's differential levels."""
+    levels = _vector(levels, "DC levels")
+    if levels.size != POINTS:
+        raise ValueError(f"{levels.size} DC levels, expected {POINTS}")
+    return levels[1:-1] - levels[0], float(levels[-1]), float(levels[0])
+
+
+def impulse_samples(folder, bits, vdd=TRIM_VDD_V):
+    """One differential sample a clock from the impulse record, which must cover every sample."""
+    folder = Path(folder)
+    time_p, outp = fir.load_samples(folder / record_name("impulse", "outp"))
+    time_n, outn = fir.load_samples(folder / record_name("impulse", "outn"))
+    time_v, supply = fir.load_samples(folder / record_name("impulse", "vdd"))
+    stop = stream.stop_time(len(bits))
+    for times in (time_p, time_n, time_v):
+        if times[-1] < stop - 1e-12:
+            raise ValueError(f"the impulse record ends at {times[-1]:.4e} s, before {stop:.4e} s")
+    if np.any(np.abs(supply - vdd) > SUPPLY_TOLERANCE_V):
+        raise ValueError(f"impulse: supply left {vdd} V")
+    at = stream.sample_times(len(bits))
+    return stream.sample(time_p, outp, at) - stream.sample(time_n, outn, at)
+
+
+def report(folder, log_text, corner_temp, corner_vdd):
+    """The four trim figures of one run, from its log and wrdata files."""
+    folder = Path(folder)
+    if failures := simulator_failures(log_text):
+        raise ValueError(f"ngspice: {failures[0]}")
+    check_temperatures(log_text, [TRIM_TEMP_C, TRIM_TEMP_C, corner_temp])
+
+    bits = impulse_bits()
+    samples = impulse_samples(folder, bits)
+    fitted, _ = fit_taps(bits, samples)
+
+    trim = load_points(folder, "trim", TRIM_SELECT)
+    check_points(trim, TRIM_VDD_V, "trim")
+    if (code := point_code(trim, TRIM_VDD_V, "trim")) != NOMINAL_CODE:
+        raise ValueError(f"trim: points ran at code {code}, not {NOMINAL_CODE}")
+    steps, all_ones, all_zeros = dc_steps(trim["outp"] - trim["outn"])
+    lead = samples[: np.argmax(bits)]
+    if np.any(np.abs(lead - all_zeros) > SAME_DRAW_V):
+        raise ValueError(f"the impulse starts at {lead.min():.6f} to {lead.max():.6f} V, "
+                         f"but the DC sweep puts every tap low at {all_zeros:.6f} V")
+    untrimmed = fullscale_from_levels(all_ones, all_zeros)
+    chosen = choose_code(untrimmed)
+
+    corner = load_points(folder, "corner", CORNER_SELECT)
+    check_points(corner, corner_vdd, "corner")
+    if (code := point_code(corner, corner_vdd, "corner")) != chosen:
+        raise ValueError(f"corner: points ran at code {code}, but {untrimmed:.6f} V calls for code {chosen}")
+    levels = corner["outp"] - corner["outn"]
+
+    return {
+        "fullscale_v": fullscale_from_levels(float(levels[1]), float(levels[0])),
+        "untrimmed_v": untrimmed,
+        "code": chosen,
+        "fit_error_pct": fit_error_pct(fitted, steps),
+    }

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ourson import trim
+from ourson import stream, trim
 from ourson.coefficients import load
 
 UNIT_A = 250e-6 / 490
@@ -146,3 +146,197 @@ def test_fit_error_picks_worst(first, last):
 def test_fit_error_refused(fitted, reference):
     with pytest.raises(ValueError):
         trim.fit_error_pct(fitted, reference)
+
+
+# CODE SEARCH IN THE SIMULATOR
+
+def test_code_thresholds_known_answer():
+    thresholds = trim.code_thresholds()
+    assert thresholds.size == 15
+    assert np.all(np.diff(thresholds) > 0)
+    # code 15 gives way to 14 where both miss 0.6 V by the same amount
+    assert thresholds[0] == pytest.approx(1.2 / (trim.fullscale_ratio(14) + trim.fullscale_ratio(15)), rel=1e-12)
+    assert thresholds[8] == pytest.approx(1.2 / (trim.fullscale_ratio(6) + trim.fullscale_ratio(7)), rel=1e-12)
+
+
+def test_code_thresholds_follow_choose_code():
+    thresholds = trim.code_thresholds()
+    for untrimmed in np.linspace(0.45, 0.75, 3001):
+        assert 15 - np.sum(untrimmed > thresholds) == trim.choose_code(untrimmed)
+
+
+@pytest.mark.parametrize("pins, vdd, code", [
+    ([1.8, 1.8, 1.8, 0.0], 1.8, 7),
+    ([0.0, 0.0, 0.0, 1.8], 1.8, 8),
+    ([1.71, 1.71, 0.0, 1.71], 1.71, 11),
+    ([0.01, 0.0, 0.0, 0.0], 1.89, 0),
+])
+def test_code_from_pins(pins, vdd, code):
+    assert trim.code_from_pins(pins, vdd) == code
+
+
+@pytest.mark.parametrize("pins", [[1.8, 0.9, 0.0, 0.0], [1.8, 1.8, 1.8], [1.8, np.nan, 0.0, 0.0], ["1", 0, 0, 0]])
+def test_code_from_pins_refused(pins):
+    with pytest.raises(ValueError):
+        trim.code_from_pins(pins, 1.8)
+
+
+# RUN RECORDS
+
+TEMPERATURE_LINE = "Doing analysis at TEMP = {:.6f} and TNOM = 27.000000\n"
+CLEAN_LOG = "".join(TEMPERATURE_LINE.format(temp) for temp in (27, 27, -40)) + "No. of Data Rows : 34\n"
+RUN_UNIT_A = 0.57 * 2 / ((LOAD_P_OHM + LOAD_N_OHM) * 490)  # untrimmed 0.57 V, code 11
+CORNER_LEVELS = ((0.001, 0.605), (0.61, 0.002))             # all low, all high: full scale 0.606 V
+
+
+def write(path, scale, values):
+    path.write_text("".join(f" {x:.12e}  {y:.12e}\n" for x, y in zip(scale, values)))
+
+
+def split_levels(currents, high):
+    """outp and outn with the taps in high steered to outp."""
+    on_p = sum(current for current, bit in zip(currents, high) if bit)
+    on_n = sum(current for current, bit in zip(currents, high) if not bit)
+    return LOAD_P_OHM * on_p, LOAD_N_OHM * on_n
+
+
+def write_sweep(folder, stage, select, outp, outn, vdd, code):
+    write(folder / trim.record_name(stage, "outp"), select, outp)
+    write(folder / trim.record_name(stage, "outn"), select, outn)
+    write(folder / trim.record_name(stage, "vdd"), select, np.full(len(select), vdd))
+    write(folder / trim.record_name(stage, "clk"), select, np.full(len(select), 1e-9))
+    for bit in range(4):
+        write(folder / trim.record_name(stage, f"trim{bit}"), select, np.full(len(select), vdd * (code >> bit & 1)))
+
+
+def write_run(folder, currents, stop=None, swap=None, dc_shift=0.0):
+    """wrdata files of a linear array at 27 C and 1.8 V, held at a corner of 1.71 V."""
+    bits = trim.impulse_bits()
+    period = stream.PERIOD_S
+    stop = stream.stop_time(bits.size) + period / 4 if stop is None else stop
+    # sample n is held from falling edge 3 + n to falling edge 4 + n
+    edges = (stream.FIRST_SAMPLE_PERIODS - 1 + np.arange(bits.size)) * period
+    outp, outn = zip(*[split_levels(currents, [bits[n - k] if n >= k else 0 for k in range(trim.TAPS)])
+                       for n in range(bits.size)])
+    first_p, first_n = split_levels(currents, [0] * trim.TAPS)
+    times = [0.0]
+    levels = [(first_p, first_n)]
+    for edge, level in zip(edges, zip(outp, outn)):
+        times += [edge, edge + 10e-12]
+        levels += [levels[-1], level]
+    times.append(stop)
+    levels.append(levels[-1])
+    times = np.array(times)
+    keep = times <= stop
+    levels = np.array(levels)[keep]
+    write(folder / trim.record_name("impulse", "outp"), times[keep], levels[:, 0])
+    write(folder / trim.record_name("impulse", "outn"), times[keep], levels[:, 1])
+    write(folder / trim.record_name("impulse", "vdd"), times[keep], np.full(keep.sum(), 1.8))
+
+    dc_currents = currents.copy()
+    if swap:
+        dc_currents[list(swap)] = dc_currents[list(swap[::-1])]
+    patterns = [[0] * trim.TAPS] + [[int(k == j) for k in range(trim.TAPS)] for j in range(trim.TAPS)] + [[1] * trim.TAPS]
+    dc_p, dc_n = zip(*[split_levels(dc_currents, high) for high in patterns])
+    write_sweep(folder, "trim", trim.TRIM_SELECT, dc_p, np.array(dc_n) + dc_shift, 1.8, 7)
+
+    corner_p, corner_n = zip(*CORNER_LEVELS)
+    write_sweep(folder, "corner", trim.CORNER_SELECT, corner_p, corner_n, 1.71, 11)
+
+
+@pytest.fixture
+def run_folder(tmp_path):
+    write_run(tmp_path, RUN_UNIT_A * load())
+    return tmp_path
+
+
+def test_report_known_answer(run_folder):
+    figures = trim.report(run_folder, CLEAN_LOG, -40, 1.71)
+    assert figures["untrimmed_v"] == pytest.approx(0.57, rel=1e-9)
+    assert figures["code"] == 11
+    assert figures["fullscale_v"] == pytest.approx(0.606, rel=1e-9)
+    assert figures["fit_error_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_report_catches_swapped_dc_taps(tmp_path):
+    currents = RUN_UNIT_A * load()
+    assert currents[3] != currents[9]
+    write_run(tmp_path, currents, swap=(3, 9))
+    assert trim.report(tmp_path, CLEAN_LOG, -40, 1.71)["fit_error_pct"] > 5
+
+
+def test_report_refuses_another_draw(tmp_path):
+    # a load redrawn by 0.3% between the impulse and the DC sweep
+    write_run(tmp_path, RUN_UNIT_A * load(), dc_shift=0.003 * 0.57)
+    with pytest.raises(ValueError, match="impulse starts"):
+        trim.report(tmp_path, CLEAN_LOG, -40, 1.71)
+
+
+def test_report_refuses_truncated_impulse(tmp_path):
+    write_run(tmp_path, RUN_UNIT_A * load(), stop=stream.stop_time(trim.impulse_bits().size) - 3 * stream.PERIOD_S)
+    with pytest.raises(ValueError, match="impulse record ends"):
+        trim.report(tmp_path, CLEAN_LOG, -40, 1.71)
+
+
+@pytest.mark.parametrize("log, match", [
+    (CLEAN_LOG + "Note: Transient op started\n", "Transient op"),
+    (CLEAN_LOG + "Error: no such vector v(outp)\n", "no such vector"),
+    (CLEAN_LOG.replace("-40.000000", "27.000000"), "analyses ran"),
+    ("".join(TEMPERATURE_LINE.format(temp) for temp in (27, -40)), "analyses ran"),
+    ("", "analyses ran"),
+])
+def test_report_refuses_log(run_folder, log, match):
+    with pytest.raises(ValueError, match=match):
+        trim.report(run_folder, log, -40, 1.71)
+
+
+def test_report_refuses_missing_record(run_folder):
+    (run_folder / trim.record_name("corner", "trim2")).unlink()
+    with pytest.raises(OSError):
+        trim.report(run_folder, CLEAN_LOG, -40, 1.71)
+
+
+def test_report_refuses_garbled_record(run_folder):
+    path = run_folder / trim.record_name("trim", "outn")
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e-", "x-")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        trim.report(run_folder, CLEAN_LOG, -40, 1.71)
+
+
+def test_report_refuses_short_sweep(run_folder):
+    for name in trim.POINT_VECTORS:
+        path = run_folder / trim.record_name("trim", name)
+        path.write_text("".join(path.read_text().splitlines(keepends=True)[:-1]))
+    with pytest.raises(ValueError, match="swept over"):
+        trim.report(run_folder, CLEAN_LOG, -40, 1.71)
+
+
+@pytest.mark.parametrize("stage, name, value, match", [
+    ("trim", "clk", 1.8, "clock"),
+    ("corner", "vdd", 1.8, "supply"),
+    ("corner", "trim3", 0.0, "code"),
+    ("corner", "trim0", 0.9, "between the rails"),
+])
+def test_report_refuses_bad_point(run_folder, stage, name, value, match):
+    path = run_folder / trim.record_name(stage, name)
+    select = [float(line.split()[0]) for line in path.read_text().splitlines()]
+    write(path, select, np.full(len(select), value))
+    with pytest.raises(ValueError, match=match):
+        trim.report(run_folder, CLEAN_LOG, -40, 1.71)
+
+
+def test_report_refuses_dead_bias(tmp_path):
+    write_run(tmp_path, 1e-3 * RUN_UNIT_A * load())
+    with pytest.raises(ValueError, match="outp \\+ outn"):
+        trim.report(tmp_path, CLEAN_LOG, -40, 1.71)
+
+
+def test_dc_steps():
+    levels = np.concatenate([[-0.5], -0.5 + np.arange(1, 33) * 1e-3, [0.7]])
+    steps, ones, zeros = trim.dc_steps(levels)
+    assert np.allclose(steps, np.arange(1, 33) * 1e-3)
+    assert (ones, zeros) == (0.7, -0.5)
+    with pytest.raises(ValueError):
+        trim.dc_steps(levels[:-1])

@@ -1,0 +1,27 @@
+# Attempts on missed limits
+
+A limit missed by a first cut gets a row here for every attempt at it, with
+what was changed and what the bench printed. A limit that three attempts and
+analysis show out of reach stays listed as unmet with its best figure.
+
+## startup, ss_cold (limit 2 us)
+
+| Attempt | Change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| first cut | beta-multiplier start-up injecting from pg into ng | 1.74 | 3.94 | 1.62 |
+| 1 | start-up device pulls pg to vss, so the op-amp tail runs from about 1.08 V | 1.57 | 3.59 | 1.62 |
+| 1, with 2 | as 1, with vcasc undecoupled and held low until the bias runs (switch rails) | 1.12 | 0.63 | 1.53 |
+
+Met at every corner after attempt 2 (`signoff sim ... startup`, figures in us
+of settle_us). A third change, a Miller capacitor cut from 9.8 to 7.9 pF,
+settled in 1.62 us at ss_cold in a scratch copy but left 63.7 degrees of phase
+margin, so it was not taken.
+
+## headroom (project row, 50 mV)
+
+| Attempt | Change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| first cut | tap tail level a unit current times a resistor to vss | -27.9 | -64.7 | 21.7 |
+| 1 | tail level hangs from vdd (vdd - 0.59 V), cascode target 0.87 V to vss, wider vlow regulator pair | 69.8 | 70.6 | 64.6 |
+
+Met at every corner after attempt 1 (`signoff sim ... loop`, headroom_mv).
