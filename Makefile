@@ -5,6 +5,7 @@ PY := $(VENV)/bin/python
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1
 CONFIG := signoff/ourson_taps.toml
 CORNER ?= tt
+SIMFLAGS ?= -j 1
 COSIM := build/cosim/delay_line.so
 DIN := build/stream/din.txt
 
@@ -44,7 +45,7 @@ check: test signoff
 
 # One bench at one corner while designing, e.g. make sim BENCH=loop CORNER=ss_cold
 sim: all
-	$(RUN) signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	$(RUN) signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(SIMFLAGS)
 
 stream:
 	$(MAKE) sim BENCH=stream CORNER=$(CORNER)

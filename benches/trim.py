@@ -88,6 +88,8 @@ def circuit(folder, header, netlist):
         "cnextp outp 0 2p",
         "cnextn outn 0 2p",
         "",
+        "* KLU as in the stream bench, where it halved the run time with the same samples",
+        ".options klu",
         ".save " + " ".join(VECTORS.values()),
     ]
     return lines
@@ -109,7 +111,7 @@ def control(corner_temp, corner_vdd):
         f"alterparam vdd = {trim.TRIM_VDD_V}",
         "reset",
         f"option temp = {trim.TRIM_TEMP_C}",
-        f"tran 1n {stream.stop_time(bits.size):.6e}",
+        f"tran 10n {stream.stop_time(bits.size):.6e}",
         *records("impulse", ("outp", "outn", "vdd")),
         "",
         "* DC LEVELS AT TRIM CONDITIONS",

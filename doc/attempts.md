@@ -25,3 +25,18 @@ margin, so it was not taken.
 | 1 | tail level hangs from vdd (vdd - 0.59 V), cascode target 0.87 V to vss, wider vlow regulator pair | 69.8 | 70.6 | 64.6 |
 
 Met at every corner after attempt 1 (`signoff sim ... loop`, headroom_mv).
+
+## fit (limit 0.5% of the largest tap)
+
+| Attempt | Change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| first cut, nominal | trim bench as built | 0.450 | 0.479 | 0.437 |
+| first cut, mismatch samples 1 and 2 | trim bench as built | 0.485, 0.529 | 0.508, 0.552 | 0.477, 0.510 |
+
+Unmet after the first cut (`trim` bench, fit_error_pct in %, runs of the
+trim bench on the committed cells). While the single 1 walks through the taps,
+the output common mode rises by about 0.4 mV and recovers over about 4 clocks.
+The fit's one offset cannot follow that, so it shows as a step deficit of 0.25
+to 0.3 mV. The drivers pump vlow by about 15 mV, and the tails follow it. The
+next attempt is a stiffer vlow (more decoupling or a faster regulator), aiming
+at under 0.15 mV of baseline movement.
