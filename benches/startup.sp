@@ -72,23 +72,29 @@ let t0_us = 1e6*t0
 echo "t0_us = $&t0_us"
 
 * OUTPUT SETTLING
+* An output still outside the band at the end of the run has not settled, and
+* its settle time is printed as the run's length after t0, a lower bound that
+* fails the row.
 let differential = v(outp) - v(outn)
 let final = differential[length(differential) - 1]
+let run_end = time[length(time) - 1]
 echo "final differential $&final V"
-if abs(final - 0.6) > 0.018
-  echo "error: full scale $&final V is not within 3% of 0.6 V"
-  set failed = 1
-end
 let deviation = abs(differential - 0.6)
-let last_exit = -1
-meas tran last_exit when deviation=0.006 cross=last
-if last_exit < 0
-  echo "error: the output never came within 1% of 0.6 V"
-  set failed = 1
-else
-  let settle = max(last_exit - t0, 0)
-  let settle_us = 1e6*settle
+if abs(final - 0.6) > 0.006
+  echo "not settled: the output ends at $&final V, outside 1% of 0.6 V"
+  let settle_us = 1e6*(run_end - t0)
   echo "settle_us = $&settle_us"
+else
+  let last_exit = -1
+  meas tran last_exit when deviation=0.006 cross=last
+  if last_exit < 0
+    echo "error: the output ends within 1% of 0.6 V but no entry into the band was found"
+    set failed = 1
+  else
+    let settle = max(last_exit - t0, 0)
+    let settle_us = 1e6*settle
+    echo "settle_us = $&settle_us"
+  end
 end
 
 * GATE LINE
@@ -97,8 +103,9 @@ let source_gate_level = 0.99*source_gate[length(source_gate) - 1]
 let gate_line = -1
 meas tran gate_line when source_gate=$&source_gate_level cross=last
 if gate_line < 0
-  echo "error: vbp never reached 99% of its final source-gate voltage"
-  set failed = 1
+  echo "not settled: vbp never reached 99% of its final source-gate voltage"
+  let vbp_us = 1e6*(run_end - t0)
+  echo "vbp_us = $&vbp_us"
 else
   let vbp_us = 1e6*(gate_line - t0)
   echo "vbp_us = $&vbp_us"

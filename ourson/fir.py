@@ -7,7 +7,7 @@ import numpy as np
 FULL_SCALE_V = 0.6
 
 
-def _vector(values, name):
+def finite_vector(values, name):
     """Finite 1-D float vector, refusing strings, None and booleans."""
     array = np.asarray(values)
     if array.dtype.kind not in "iuf":
@@ -29,7 +29,7 @@ def ideal_output(bits, weights, full_scale=FULL_SCALE_V):
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
         raise ValueError("bits must be a non-empty vector of 0 and 1")
-    weights = _vector(weights, "weights")
+    weights = finite_vector(weights, "weights")
     if weights.sum() <= 0:
         raise ValueError("weights must have a positive sum")
 
@@ -41,8 +41,8 @@ def ideal_output(bits, weights, full_scale=FULL_SCALE_V):
 
 def stream_error(measured, ideal, full_scale=FULL_SCALE_V):
     """Worst and first-sample error, both in % of full scale."""
-    measured = _vector(measured, "measured")
-    ideal = _vector(ideal, "ideal")
+    measured = finite_vector(measured, "measured")
+    ideal = finite_vector(ideal, "ideal")
     if measured.size != ideal.size:
         raise ValueError(f"{measured.size} measured samples against {ideal.size} ideal ones")
     if not full_scale > 0:

@@ -24,18 +24,6 @@ def _code(code):
     return int(code)
 
 
-def _vector(values, name):
-    array = np.asarray(values)
-    if array.dtype.kind not in "iuf":
-        raise ValueError(f"{name} must be numeric, got {array.dtype}")
-    array = array.astype(float)
-    if array.ndim != 1 or array.size == 0:
-        raise ValueError(f"{name} must be a non-empty vector")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds NaN or inf")
-    return array
-
-
 def _positive(value, name):
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise ValueError(f"{name} must be a number, got {value!r}")
@@ -107,7 +95,7 @@ def fit_taps(bits, samples, taps=TAPS):
     exactly one sample a bit.
     """
     matrix = design_matrix(bits, taps)
-    samples = _vector(samples, "samples")
+    samples = fir.finite_vector(samples, "samples")
     if samples.size != matrix.shape[0]:
         raise ValueError(f"{samples.size} samples for a record of {matrix.shape[0]} bits")
     if np.linalg.matrix_rank(matrix) < taps + 1:
@@ -119,8 +107,8 @@ def fit_taps(bits, samples, taps=TAPS):
 
 def fit_error_pct(fitted, reference):
     """Worst tap error in % of the largest reference step."""
-    fitted = _vector(fitted, "fitted steps")
-    reference = _vector(reference, "reference steps")
+    fitted = fir.finite_vector(fitted, "fitted steps")
+    reference = fir.finite_vector(reference, "reference steps")
     if fitted.size != reference.size:
         raise ValueError(f"{fitted.size} fitted steps against {reference.size} reference steps")
     scale = np.abs(reference).max()
@@ -157,7 +145,7 @@ def code_thresholds(target_v=TARGET_V):
 
 def code_from_pins(pin_volts, vdd, tolerance=0.05):
     """Trim code read back from the four pin voltages, trim0 first."""
-    pins = _vector(pin_volts, "trim pin voltages")
+    pins = fir.finite_vector(pin_volts, "trim pin voltages")
     vdd = _positive(vdd, "supply")
     if pins.size != 4:
         raise ValueError(f"expected 4 trim pins, got {pins.size}")
@@ -259,7 +247,7 @@ def point_code(points, vdd, stage=""):
 
 def dc_steps(levels):
     """Each tap's step, the all-ones and the all-zeros level, from the sweep's differential levels."""
-    levels = _vector(levels, "DC levels")
+    levels = fir.finite_vector(levels, "DC levels")
     if levels.size != POINTS:
         raise ValueError(f"{levels.size} DC levels, expected {POINTS}")
     return levels[1:-1] - levels[0], float(levels[-1]), float(levels[0])
