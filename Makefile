@@ -9,7 +9,7 @@ SIMFLAGS ?= -j 1
 COSIM := build/cosim/delay_line.so
 DIN := build/stream/din.txt
 
-.PHONY: all venv test signoff stream sim coefficients gmid stimulus clean
+.PHONY: all venv test check signoff stream sim plots coefficients gmid stimulus clean
 
 all: $(COSIM) $(DIN)
 
@@ -63,3 +63,8 @@ stimulus: $(VENV)/.done
 
 clean:
 	rm -rf build
+
+# Datasheet plots from a finished stream run, e.g.
+# make plots STREAM=build/signoff/ourson_taps/spec/stream/tt RUN_NAME="signoff run of <commit>"
+plots: $(VENV)/.done
+	$(RUN) $(PY) -m ourson.plots $(if $(STREAM),--stream $(STREAM) --run "$(RUN_NAME)")

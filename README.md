@@ -47,7 +47,26 @@ pins. The delay line (`rtl/delay_line.sv`) drives them.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the `signoff run` of commit 531b0f4 (CI set-up, schematic with
+estimated wiring, no layout extracted). Worst over mismatch where samples are
+listed. The model, logic and flow rows are not built yet and are listed in
+`signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| stream: worst sample against the ideal FIR, % of 0.6 V | at most 1 | 0.294 | 0.504 | 0.229 | met |
+| stream: first sample after reset, % of 0.6 V | (reported) | 0.062 | 0.086 | 0.049 | reported |
+| power over the stream, delay line excluded, mW | at most 1.5 at tt | 0.642 | 0.546 | 0.778 | met |
+| full scale after trim, 6 mismatch samples, V | 0.582 to 0.618 | 0.5966 to 0.6029 | 0.5948 to 0.6031 | 0.5976 to 0.6031 | met |
+| full scale before trim, 6 samples, V | (reported) | 0.556 to 0.626 | 0.556 to 0.626 | 0.556 to 0.625 | reported |
+| fit against DC steps, 6 samples, % of largest tap | at most 0.5 | 0.528 | 0.553 | 0.511 | **unmet** |
+| in-band noise at mid-scale, dB below full scale (.noise estimate) | at least 94 (stretch 100) | 103.6 | 103.4 | 104.0 | met, stretch met |
+| V-to-I loop phase margin, worse of codes 0 and 15, deg | at least 60 | 71.0 | 68.3 | 72.1 | met |
+| bias start-up from the supply at 1.71 V, us | at most 2 | 1.12 | 0.63 | 1.53 | met |
+| headroom, smallest Vds - Vdsat, mV | at least 50 (project) | 69.8 | 70.6 | 64.6 | met |
+| latch hold margin at the kit flip-flop's least clock-to-q, ns | at least 0.1 (project) | 0.36 | 0.53 | 0.27 | met |
+| stopband, SNDR, model agreement | 45 dB, 88 dB, 0.5% | | | | not built |
+| delay line bench, reset test, flow slack and routing | | | | | not built |
 
 ## Running it
 
@@ -61,11 +80,17 @@ Run the whole-circuit stream at the typical corner and print its figures:
 
     make stream
 
+It prints error_pct, first_error_pct, power_mw and hold_margin_ns. Until the
+behavioural model exists the agreement row of the same bench is reported as
+not measured, so the command ends with a non-zero status after printing.
+
 Run the tests (pytest, then `signoff run` on every configuration in `signoff/`):
 
     make check
 
-Both build what they need first (a Python venv with numpy, scipy, pytest and
+`signoff run` takes about 20 minutes on 8 cores, most of it in the 18 runs
+of the trim procedure and the three whole-circuit streams. Both commands build
+what they need first (a Python venv with numpy, scipy, pytest and
 matplotlib, the Verilator library of the delay line, the stream's stimulus).
 `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner.
 

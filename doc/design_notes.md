@@ -31,6 +31,14 @@ to supply the capacitor's current and the chain top overshot to 0.93 V. A
 a separate unbiased diode, whose discharge decayed as 1/t and left a 1.7%
 error 6 us after the ramp, so the capacitor now goes into the biased diode.
 
+### Op-amp tail dead until 1.6 V at ss_cold
+The beta-multiplier tail of the op-amp stayed off until the supply reached
+about 1.6 V at ss_cold, so the loop started only at t0 and then had to slew
+its Miller node by 0.4 V (3.94 us against 2 us). The tail gates couple pg up
+with the supply ramp, and the start-up device injected from pg into ng with
+only about 0.7 V of gate drive. Its source now goes to vss, so it pulls pg
+down directly and the tail runs from about 1.08 V.
+
 ### Clamping the mirror while the bias is dead
 Clamping the mirror diode while the bias was dead left its capacitor
 uncharged, and at wake-up the chain top overshot to 1.37 V at ss_cold. The
@@ -70,6 +78,26 @@ vlow 0.1 V under its replica and the switch with 0.15 V across it (-42 mV of
 margin at ff_hot). The regulator now runs at a mirror ratio of 4 with an
 8-unit pull-up, balanced at zero load.
 
+### Tail level tied to ground
+The tap tail level was a unit current times a resistor to vss, so it stayed
+near 1.2 V while the supply fell to 1.71 V at ss_cold, and the unit cascode of
+the largest tap was left with -65 mV of margin. The level now hangs from vdd
+(vdd - 0.59 V) through a resistor carrying four unit currents, while the
+switch cascode target stays tied to vss because it must follow the output.
+
+### vlow regulator pair at ff_hot
+Raising the tail level raised vlow and the common node of the regulator's
+lvt pair, which left its tail cascode 43 mV of margin at ff_hot. A wider pair
+(W 14, gm/ID 16) lowers its source-gate voltage and gives the room back.
+
+### vcasc settled slowly on the supply ramp
+vcasc is tied to the cascode target through its replica diode, so it settled
+with the 282 kOhm target resistance times its 3 pF decoupling, about 3 us, and
+on the ramp it rode up to 1.5 V through the cascodes' gate-to-well
+capacitance. The decoupling was removed, and a pull-down holds vcasc and vlow
+at vss until the bias runs. vcasc now settles in 1.7 us at ss_cold and the
+output in 0.63 us.
+
 ## Benches
 
 ### Array current at the resistor corners
@@ -92,3 +120,12 @@ The first delay-line wrapper took its clock from bit 0 of the input vector,
 and the outputs came out reversed. d_cosim maps the first node of a vector to
 its most significant bit, so the wrapper now reads {clk, rst_n, din} from bits
 2 to 0 and the deck lists q31 first.
+
+### Planted faults voided the run instead of failing it
+With the start-up device opened or the gate line undriven, the startup and
+noise decks stopped with an error, which voids the run, so the sign-off could
+not count the fault as caught. The startup deck now prints an unsettled
+output's settle time as the run's length after t0, a lower bound that fails
+the row. The noise deck counts whatever the operating point leaves outside its
+tolerance as error beside the noise, so a wrong bias gives a failing figure
+(-9.4 dB with the gate line undriven at tt).
