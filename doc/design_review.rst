@@ -110,7 +110,11 @@ or the later work that will.
        buffer, on a parallel path from clk_in, closes the 32 latches. With a
        0.35 ns clock-to-q and latches closing at 0.6 ns a new bit passes, and
        its tap switches half a period early. The stream bench cannot show it
-       when the co-simulation delay is an arbitrary default.
+       when the co-simulation delay is an arbitrary default. It held for the
+       plan: the clock buffer's delay from clk_in to clk came to 0.31 to
+       0.45 ns in its block runs, against the kit flip-flop's least
+       clock-to-q of 0.18 ns at ff_hot and 0.28 ns at tt (dfrtp_1 Liberty),
+       so the plan's parallel paths had negative margin at both.
      - serious
      - The delay line is clocked from the clock buffer's own output (the
        macro's ``clk`` pin), so a bit leaves its flip-flop a clock-to-q after
