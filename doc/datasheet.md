@@ -55,10 +55,14 @@ listed. The model, logic and flow rows are not built yet and are listed in
 | power over the stream, delay line excluded, mW | at most 1.5 at tt | 0.642 | 0.546 | 0.778 | met |
 | full scale after trim, 6 mismatch samples, V | 0.582 to 0.618 | 0.5966 to 0.6029 | 0.5948 to 0.6031 | 0.5976 to 0.6031 | met |
 | full scale before trim, 6 samples, V | (reported) | 0.556 to 0.626 | 0.556 to 0.626 | 0.556 to 0.625 | reported |
+| trim code chosen at 27 C and 1.8 V, samples 1 to 6 | (reported) | 13 8 6 11 4 5 | 13 8 6 11 4 5 | 13 8 6 11 4 5 | reported |
 | fit against DC steps, 6 samples, % of largest tap | at most 0.5 | 0.528 | 0.553 | 0.511 | **unmet** |
 | in-band noise at mid-scale, dB below full scale (.noise estimate) | at least 94 (stretch 100) | 103.6 | 103.4 | 104.0 | met, stretch met |
+| in-band noise at mid-scale, uV rms | (reported) | 2.79 | 2.86 | 2.67 | reported |
 | V-to-I loop phase margin, worse of codes 0 and 15, deg | at least 60 | 71.0 | 68.3 | 72.1 | met |
+| chain current at code 7 against vref / 24 kOhm, % | (reported) | -0.041 | -0.070 | -0.019 | reported |
 | bias start-up from the supply at 1.71 V, us | at most 2 | 1.12 | 0.63 | 1.53 | met |
+| start-up reference t0 = 10 us * 1.71 / vdd, us; vbp settled after t0, us | (reported) | 9.50; -1.03 | 10.00; -0.12 | 9.05; -1.40 | reported |
 | headroom, smallest Vds - Vdsat, mV | at least 50 (project) | 69.8 | 70.6 | 64.6 | met |
 | latch hold margin at the kit flip-flop's least clock-to-q, ns | at least 0.1 (project) | 0.36 | 0.53 | 0.27 | met |
 | stopband, SNDR, model agreement | 45 dB, 88 dB, 0.5% | | | | not built |
