@@ -60,7 +60,7 @@ listed. The model, logic and flow rows are not built yet and are listed in
 | in-band noise at mid-scale, dB below full scale (.noise estimate) | at least 94 (stretch 100) | 103.6 | 103.4 | 104.0 | met, stretch met |
 | in-band noise at mid-scale, uV rms | (reported) | 2.79 | 2.86 | 2.67 | reported |
 | V-to-I loop phase margin, worse of codes 0 and 15, deg | at least 60 | 71.0 | 68.3 | 72.1 | met |
-| chain current at code 7 against vref / 24 kOhm, % | (reported) | -0.041 | -0.070 | -0.019 | reported |
+| chain current at code 7 against vref over the sense resistance, % | (reported) | -0.041 | -0.070 | -0.019 | reported |
 | bias start-up from the supply at 1.71 V, us | at most 2 | 1.12 | 0.63 | 1.53 | met |
 | start-up reference t0 = 10 us * 1.71 / vdd, us; vbp settled after t0, us | (reported) | 9.50; -1.03 | 10.00; -0.12 | 9.05; -1.40 | reported |
 | headroom, smallest Vds - Vdsat, mV | at least 50 (project) | 69.8 | 70.6 | 64.6 | met |
