@@ -62,7 +62,8 @@ def test_stimulus_has_128_bits(bits):
 
 def test_deck_timing_matches_the_measurement():
     deck = (ROOT / "benches" / "stream.sp").read_text()
-    assert re.search(r"\.param period = \{1/12\.288e6\}", deck)
+    drive = (ROOT / "benches" / "delay_line_drive.inc").read_text()
+    assert re.search(r"\.param period = \{1/12\.288e6\}", drive)
     stop = float(re.search(r"^tran \S+ (\S+)u", deck, re.M).group(1)) * 1e-6
     assert stream.stop_time(128) < stop < stream.stop_time(128) + stream.PERIOD_S / 2
 
