@@ -124,7 +124,7 @@ rloop3 loop_trim3_source loop_trim3 1k
 xloop_bias vdd 0 vref loop_trim0 loop_trim1 loop_trim2 loop_trim3 loop_chain loop_vbp loop_vcas loop_vlow loop_vcasc bias
 vinject loop_chain loop_ref dc 0 ac 0
 iinject 0 loop_chain dc 0 ac 0
-xloop_array vdd loop_vbp loop_vcas loop_ref ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail unit_array
+xloop_array vdd loop_vbp loop_vcas loop_vbp loop_vcas loop_ref ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail unit_array
 xloop_load ltail ltail 0 load
 cloop_vbp loop_vbp vdd 1p
 cloop_vcas loop_vcas vdd 1p

@@ -6,7 +6,7 @@
 
 * BIAS AND ARRAY
 xbias vdd vss vref trim0 trim1 trim2 trim3 ref vbp vcas vlow vcasc bias
-xarray vdd vbp vcas ref tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail8 tail9 tail10 tail11 tail12 tail13 tail14 tail15 tail16 tail17 tail18 tail19 tail20 tail21 tail22 tail23 tail24 tail25 tail26 tail27 tail28 tail29 tail30 tail31 unit_array
+xarray vdd vbp vcas vbp vcas ref tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail8 tail9 tail10 tail11 tail12 tail13 tail14 tail15 tail16 tail17 tail18 tail19 tail20 tail21 tail22 tail23 tail24 tail25 tail26 tail27 tail28 tail29 tail30 tail31 unit_array
 
 * CLOCK
 xclock clk_in clk clkb vdd vss clock_buffer
