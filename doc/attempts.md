@@ -40,3 +40,23 @@ The fit's one offset cannot follow that, so it shows as a step deficit of 0.25
 to 0.3 mV. The drivers pump vlow by about 15 mV, and the tails follow it. The
 next attempt is a stiffer vlow (more decoupling or a faster regulator), aiming
 at under 0.15 mV of baseline movement.
+
+## toggle (project row, 10 uV)
+
+| Attempt | Change | tt | ss_cold | ff_hot | held output against DC, tt |
+|---|---|---|---|---|---|
+| first cut | a switch gate falls into vlow only when its tap's bit changes | 1512.7 | | | 0 |
+| 1 | merge pulse of 2.5 ns, so every tap drops one switch gate into vlow on every clock; shunt regulator with 50 uA standing current on 5 pF | 1.7 | 5.4 | | -0.33% |
+| 2 | as 1 with a mirror ratio of 8 on 2.5 pF, 1.7 pF on replica, and vcasc driven by an nmos follower | 5.4 | 6.7 | | -0.03% |
+| 3 | as 2 with a narrower pair on 3.4 pF and a merge pulse of 5 ns | 3.2 | 6.1 | | -0.05% |
+
+Figures in uV of difference_uv. The first cut ran `signoff sim
+signoff/ourson_taps.toml toggle --corner tt` on the committed cells (3.5
+minutes of CPU). Its difference was still rising by 82 uV a clock after the
+deck's 8 clocks, and a scratch run of the same deck over 24 clocks settled at
+1528 uV with vlow 58 mV up, as in the design review. Attempts 1 to 3 ran the
+same deck on scratch copies of the cells with the kit header that signoff
+writes, over 24, 10 and 8 clocks. Attempt 1 met the limit, but its held
+output sat 0.33% below the DC output, because vlow and vcasc were still
+recovering at the sample instant, and the fit compares the two.
+
