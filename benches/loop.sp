@@ -171,7 +171,7 @@ if abs(top - 1) > 0.03 | v(outn) > 0.01
 end
 let tail_voltage = v(xdut.tail10)
 echo "code 7 tail10 at $&tail_voltage V, outp at 0.62 V"
-foreach device xarray.xs10 xarray.xc10 xbias.xswitch.xsfeed xbias.xswitch.xcfeed xbias.xswitch.xsref xbias.xswitch.xcref xbias.xswitch.xstail xbias.xswitch.xctail xbias.xswitch.xsup xbias.xswitch.xcup
+foreach device xarray.xs10 xarray.xc10 xbias.xswitch.xsfeed xbias.xswitch.xcfeed xbias.xswitch.xsref xbias.xswitch.xcref xbias.xswitch.xstail xbias.xswitch.xctail xbias.xswitch.xsup xbias.xswitch.xcup xbias.xswitch.xsgate xbias.xswitch.xcgate xbias.xswitch.xsfollow xbias.xswitch.xcfollow
   let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
   let margin_mv = 1000*margin
   echo "code 7 margin $device $&margin_mv mV"
@@ -191,7 +191,7 @@ foreach device xtap10.xswitchp xtap10.xcascodep xbias.xswitch.xswitch xbias.xswi
     set worst_case = 7
   end
 end
-foreach device xbias.xswitch.xnref xbias.xswitch.xnswitch xbias.xswitch.xncascode xbias.xswitch.xnlevel xbias.xswitch.xnminus xbias.xswitch.xnplus xbias.xswitch.xshunt
+foreach device xbias.xswitch.xnref xbias.xswitch.xnswitch xbias.xswitch.xncascode xbias.xswitch.xnlevel xbias.xswitch.xnminus xbias.xswitch.xnplus xbias.xswitch.xshunt xbias.xswitch.xshift xbias.xswitch.xfollow xbias.xswitch.xndiode xbias.xswitch.xnfollow
   let margin = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
   let margin_mv = 1000*margin
   echo "code 7 margin $device $&margin_mv mV"

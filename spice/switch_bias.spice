@@ -2,14 +2,14 @@
 .subckt switch_bias vdd vss vbp vcas vlow vcasc
 
 * UNIT COPIES
-xsfeed sfeed vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8  ; array unit, 6 units for target and 2 for the cascode replica
-xcfeed target vcas sfeed vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8  ; array unit cascode
+xsfeed sfeed vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7 mult=7  ; array unit, with xsgate 6 units for target and 2 for the cascode replica
+xcfeed target vcas sfeed vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7 mult=7  ; array unit cascode
 xsref sref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; array unit, nmos reference
 xcref nbias vcas sref vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 mult=1  ; array unit cascode
-xstail stail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  ; array unit, 4 units for the regulator pair
-xctail pair vcas stail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4  ; array unit cascode
-xsup sup vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8  ; array unit, 8 units of pull-up balance the pair with no dump
-xcup vlow vcas sup vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8  ; array unit cascode
+xstail stail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=24 mult=24  ; array unit, 24 units for the regulator pair
+xctail pair vcas stail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24 mult=24  ; array unit cascode
+xsup sup vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=96 mult=96  ; array unit, 96 units balance the pair with no charge in vlow
+xcup vlow vcas sup vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=96 mult=96  ; array unit cascode
 
 * LEVELS
 * level stands for the tail node. It hangs below vdd, because the unit stack above the tail
@@ -23,33 +23,57 @@ xrtarget target vss vss sky130_fd_pr__res_high_po_0p69 l=597 mult=1 m=1  ; 282 k
 * REPLICAS
 * One tap unit each at the unit current. The wells sit on level as the tap's well sits on its tail.
 xswitch replica replica level level sky130_fd_pr__pfet_01v8_lvt w=0.46 l=0.5 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 m=1 mult=1  ; tap switch unit, gm/ID 10 at L 0.5, table pfet_01v8_lvt
-xcascode vcasc vcasc target level sky130_fd_pr__pfet_01v8_lvt w=0.85 l=1 nf=1 ad=0.25 as=0.25 pd=2.28 ps=2.28 m=2 mult=2  ; tap cascode unit, gm/ID 10 at L 1, table pfet_01v8_lvt
+xcascode cascref cascref target level sky130_fd_pr__pfet_01v8_lvt w=0.85 l=1 nf=1 ad=0.25 as=0.25 pd=2.28 ps=2.28 m=1 mult=1  ; tap cascode unit, gm/ID 10 at L 1, table pfet_01v8_lvt
 
 * NMOS SINKS
 xnref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1 mult=1  ; gm/ID 20 at L 2, table nfet_01v8, low Vdsat so vcasc can sit near ground
 xnswitch replica nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1 mult=1  ; gm/ID 20 at L 2, table nfet_01v8
-xncascode vcasc nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2  ; gm/ID 20 at L 2, table nfet_01v8, 2 units to pull the cascode gates down
+xncascode cascref nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2  ; gm/ID 20 at L 2, table nfet_01v8
+
+* VCASC FOLLOWER
+* The cascode gates take a kick from their sources on every clock, and the 282 kOhm replica
+* node cannot absorb it, so an nmos follower drives vcasc. Its gate sits one diode above
+* cascref. The diode's unit is one of the eight that used to feed target, and it reaches
+* the same two sinks through cascref, so the current in xrtarget is unchanged and the
+* cascode replica carries the second unit.
+xsgate sgate vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; array unit, feeds the level shift and then cascref
+xcgate cgate vcas sgate vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 mult=1  ; array unit cascode
+xshift cgate cgate cascref vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 mult=1  ; gm/ID 20 at L 1, table nfet_01v8, replica of one follower finger
+xfollow vdd cgate vcasc vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=34 mult=34  ; 34 copies of xshift for 40 units, the extra density offsets the lower threshold at its high drain voltage
+xsfollow sfollow vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; array unit, reference of the follower sink
+xcfollow nfollow vcas sfollow vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 mult=1  ; array unit cascode
+xndiode nfollow nfollow vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1 mult=1  ; gm/ID 21 at L 1, table nfet_01v8, its own line keeps the sink's gate off nbias
+xnfollow vcasc nfollow vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=40 mult=40  ; 40 units, 0.4 mS, settles vcasc within about 12 ns, low Vdsat at 0.1 V
 
 * VLOW REGULATOR
-* The drivers dump switch gate charge into vlow, so vlow is a shunt regulator that follows
-* the replica node. The pull-up balances the pair with no dump, and the shunt sinks up to
-* 4 uA of dump above that, which covers a toggle on most clocks over the whole array.
-xpin minus vlow pair pair sky130_fd_pr__pfet_01v8_lvt w=14 l=1 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=1 mult=1  ; gm/ID 16 at L 1, table pfet_01v8_lvt, low Vsg keeps xctail saturated at ff_hot
-xpref plus replica pair pair sky130_fd_pr__pfet_01v8_lvt w=14 l=1 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=1 mult=1  ; gm/ID 16 at L 1, table pfet_01v8_lvt
-xnminus minus minus vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1 mult=1  ; gm/ID 20 at L 2, table nfet_01v8
-xnplus plus plus vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1 mult=1  ; gm/ID 20 at L 2, table nfet_01v8
-xshunt vlow plus vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4  ; 4 x the plus diode, sinks up to 8 uA
+* Every tap drops one switch gate into vlow on every clock, about 0.5 pC in all, and vlow
+* must be back at its level well before the sample instant, because the tails follow it and
+* their charge goes to the outputs. The shunt's standing current comes from the pull-up and
+* sets the regulator's transconductance, about 0.4 mS for a settling time near 10 ns.
+* The pair reads vlow through xrsense, which the rails bench opens to break the loop.
+xrsense vlow sense vss sky130_fd_pr__res_high_po_0p69 l=2 mult=1 m=1  ; about 1.5 kOhm, a pole far above the 25 MHz crossover
+xpin minus sense pair pair sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1 mult=1  ; gm/ID 14 at L 0.5, table pfet_01v8_lvt, small gate so the pair kicks little into replica
+xpref plus replica pair pair sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1 mult=1  ; gm/ID 14 at L 0.5, table pfet_01v8_lvt
+xnminus minus minus vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=1 mult=1  ; gm/ID 20 at L 0.5, table nfet_01v8
+xnplus plus plus vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=1 mult=1  ; gm/ID 20 at L 0.5, short for a mirror pole above 70 MHz
+xshunt vlow plus vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=8 mult=8  ; 8 x the plus diode, about 50 uA standing, 100 uA at full steer
 
 * START-UP
 * start is high until the bias runs and holds both rails at vss, so every switch and cascode
-* conducts while vbp comes up. The rails then rise to their replicas. vcasc has no
-* decoupling capacitor, because its settling time is the target resistance times its
-* capacitance, and the cascode gates of the array are enough against coupled charge.
+* conducts while vbp comes up. It also holds replica and cascref, whose capacitors would
+* otherwise ride up with the supply, and the rails then rise with them.
 xstartp start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1  ; weak pull-up, 0.5 uA at tt
 xstartn start nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4  ; 4 units beat the pull-up at every corner
-xpulllow vlow start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; overpowers the 4 uA pull-up
-xpullcasc vcasc start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1
+xpulllow vlow start vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1 mult=1  ; overpowers the pull-up while vbp is held low
+xpullcasc cascref start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; turns the follower down
+xpullvcasc vcasc start vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 mult=1  ; overpowers the follower at the diode voltage of cgate
+xpullreplica replica start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; the switch replica gives at most a few uA
 
 * DECOUPLING
-xcaplow vdd vlow vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=12 mult=12  ; about 10 pF, inverted, about 40 mV per clock when the whole array toggles
+* replica and cgate are high-impedance gates of the regulator and the follower, and their
+* capacitors keep the gate-source charge of each clock from moving them.
+xcaplow vdd vlow vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4  ; about 3.4 pF, inverted, 0.15 V step per clock, sets the 25 MHz crossover
+xcapreplica vdd replica vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2  ; about 1.7 pF, seven times the pair's gate
+xcapgate vss cgate vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2  ; about 1.7 pF, four times the follower's gate
+xcapcasc vdd vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2  ; about 1.7 pF beside the cascode gates
 .ends switch_bias

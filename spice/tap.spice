@@ -1,4 +1,4 @@
-* Tap: retiming latch, low-crossing driver, lvt switch pair and cascode pair
+* Tap: retiming latch, merging driver, lvt switch pair and cascode pair
 .subckt tap d clk clkb vlow vcasc tail outp outn vdd vss units=1
 
 * INPUT BUFFER
@@ -18,15 +18,37 @@ xpkeepq q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 p
 xnkeepqb qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; L 0.5 keeps the keeper weaker than the pass gates
 xpkeepqb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; L 0.5 keeps the keeper weaker than the pass gates
 
+* MERGE PULSE
+* merge is high for about 10 ns after every falling clock edge and holds both switches on.
+* Each tap therefore drops exactly one switch gate into vlow on every clock, whether its bit
+* changed or not, so the charge in vlow, the rails' ripple and the state of the tail and
+* both cascode sources at the end of the pulse are the same on every clock. A separate dummy
+* gate would have to match the switch gate's charge within 1%, and this uses the switch itself.
+xpslow slow clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, resets slow while clk is high
+xnslow slow clkb starve vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, small clock load
+xnstarve starve vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; long channel at full gate drive sets the discharge, 9 to 11 ns over the corners
+xcslow vss slow vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; about 0.13 pF, sets the pulse length with xnstarve
+xnlate late slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, squares up the slow ramp
+xplate late slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice the nmos for equal edges
+xnmerge1 merge clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, nor of clk and late
+xnmerge2 merge late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum
+xpmerge1 mergestack clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.5 ps=3.5  ; four times minimum, two in series against the nmos
+xpmerge2 merge late mergestack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.5 ps=3.5  ; four times minimum, two in series against the nmos
+
 * DRIVERS
-* Each pull-up is in series with a pmos gated by the other switch gate, so a switch gate
-* rises only after the other one has fallen. The gates cross low and the tail never floats.
+* A switch gate falls to vlow while its side is selected or merge is high. It rises only when
+* neither holds and the other gate is already low, so the gates cross low and the tail never
+* floats.
 xndrivep gatep q vlow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; about 0.3 ns fall into a 23-unit switch gate
+xnmergep gatep merge vlow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as xndrivep
 xpdrivep gatep q stackp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, the slow rise is wanted
-xplockp stackp gaten vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, in series with the pull-up
+xpmergep stackp merge lockp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, in series with the pull-up
+xplockp lockp gaten vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, in series with the pull-up
 xndriven gaten qb vlow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; about 0.3 ns fall into a 23-unit switch gate
+xnmergen gaten merge vlow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as xndriven
 xpdriven gaten qb stackn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, the slow rise is wanted
-xplockn stackn gatep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, in series with the pull-up
+xpmergen stackn merge lockn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, in series with the pull-up
+xplockn lockn gatep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, in series with the pull-up
 
 * SWITCHES AND CASCODES
 * One device per tap unit, with mult for the mismatch of the whole group. The well of all

@@ -98,6 +98,60 @@ capacitance. The decoupling was removed, and a pull-down holds vcasc and vlow
 at vss until the bias runs. vcasc now settles in 1.7 us at ss_cold and the
 output in 0.63 us.
 
+### Gain depended on the toggle count
+Every falling switch gate put about 1 fC per unit into vlow, and the shunt
+regulator could sink only 3.9 uA above its standing current. vlow therefore
+rose with the number of units that toggled, the tails of all conducting
+switches rose with it, and their charge went to the outputs (Design review,
+R12). With 218 units toggling on every clock the toggle bench moved the output
+by 1.53 mV at tt against the same code held. We now hold both switches of every
+tap on for about 10 ns after each falling clock edge (the merge pulse), and
+the gate of the side that is off rises only when the pulse ends. Every tap
+then drops exactly one switch gate into vlow on every clock, whatever its bit
+does, and the tail and both cascode sources start from the same state. The
+plan's dummy gate per tap would do the first part only, and it would have to
+match the switch gate's charge within 1%, while the merge uses the switch
+itself. The difference fell to 2 to 5 uV over the corners.
+
+### vlow took the whole clock to recover
+With every tap dumping on every clock, about 0.5 pC reaches vlow at each
+falling edge (6 uA on average at tt), more than the first-cut regulator could
+sink. vlow rose by 160 mV and the output by 2%. The regulator now runs 50 uA
+of standing shunt current at a mirror ratio of 8 on 3.4 pF, so vlow is back
+within a millivolt about 30 ns after the edge. Its phase margin is 69 to 78
+degrees over the corners with and without an 8 uA load (rails bench).
+
+### The regulator pair kicked its own reference
+A faster regulator still left vlow 20 mV low 40 ns after the edge, and vlow
+then rose slowly up to the sample instant, which left the output 0.25% low.
+The pair's common source jumps by 0.1 V at each dump, and the gate-source
+capacitance of the reference side carried that jump into replica, a
+200 kOhm node that took the rest of the clock to recover. vlow followed it.
+1.7 pF on replica and a narrower pair (W 24, gm/ID 14) keep replica within a
+few millivolts.
+
+### vcasc followed vlow
+The cascodes' wells sit on the tails, so vcasc, a 282 kOhm node, moved with
+vlow and swung by 250 mV in each clock. The mid nodes followed vcasc and
+their charge reached the outputs late in the clock. An nmos follower now
+drives vcasc with 1.7 pF beside it. Its gate sits one diode above cascref,
+and the diode's unit is one of the eight that fed target, so the current in
+target's resistor is unchanged. The cascode replica carries what the two nmos
+sinks take beyond that unit, which puts vcasc 4 mV above the first cut's level
+at tt, 11 mV above at ss_cold and 1 mV below at ff_hot. A sink that returned
+the diode's unit from cascref was tried first, but at the 0.1 V of cascref at
+ss_cold its current fell 10% short of its pmos source, and a cascode to hold
+its drain ran out of room at ff_hot.
+
+### Merge pulse length
+With a 2.5 ns pulse the mid node of the side that had been off was not yet
+charged when the pulse ended, so toggling taps left the pulse in another
+state than held taps. The toggle bench gave 5.4 uV at tt and 6.7 uV at
+ss_cold. A 5 ns pulse gave 3.2 uV at tt and 6.1 uV at ss_cold, and the
+10 ns pulse 2.4 and 5.1 uV. The pulse is a starved inverter into 0.13 pF, and
+its length stays within 9 to 11 ns over the corners because the starving
+device has its full gate drive.
+
 ## Benches
 
 ### Array current at the resistor corners
