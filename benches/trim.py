@@ -34,21 +34,22 @@ def circuit(folder, header, netlist):
         f'.include "{netlist}"',
         f'.include "{ROOT}/spice/ourson_taps.spice"',
         f'.include "{ROOT}/spice/bias.spice"',
+        "",
+        "* The deck is parsed at the trim supply, because each reset costs a whole",
+        "* parse of about 37 s. The corner's supply, temperature and code are set",
+        "* with alter and option for its two points.",
+        f".param vdd = {trim.TRIM_VDD_V}",
         f'.include "{ROOT}/benches/delay_line_drive.inc"',
         "",
-        f".param code = {trim.NOMINAL_CODE}",
-        f".param line_ohm = 1k fixed_ohm = {OPEN_OHM}",
-        "",
         "* SUPPLY AND REFERENCE",
-        "vsupply vdd 0 {vdd}",
+        f"vsupply vdd 0 {trim.TRIM_VDD_V}",
         "vreference vref_source 0 0.6",
         "rreference vref_source vref 1k",
         "",
-        "* TRIM CODE",
+        f"* TRIM CODE {trim.NOMINAL_CODE}",
     ]
     for bit in range(4):
-        level = f"floor(code/{1 << bit}) - 2*floor(code/{2 << bit})"
-        lines += [f"vtrim{bit} trim_source{bit} 0 {{vdd*({level})}}",
+        lines += [f"vtrim{bit} trim_source{bit} 0 {trim.TRIM_VDD_V * (trim.NOMINAL_CODE >> bit & 1)}",
                   f"rtrim{bit} trim_source{bit} trim{bit} 1k"]
 
     lines += [
@@ -58,7 +59,7 @@ def circuit(folder, header, netlist):
         f'.model impulse_source d_source input_file="{folder / SOURCE}"',
         f'.model line d_cosim simulation="{LIBRARY}" delay={{clock_to_q}}',
         "astream [rst_n din] impulse_source",
-        *(f"rline{k} qa{k} d{k} {{line_ohm}}" for k in range(trim.TAPS)),
+        *(f"rline{k} qa{k} d{k} 1k" for k in range(trim.TAPS)),
         "",
         "* DC LEVELS",
         "* Point 0 holds every tap low, point k + 1 raises tap k alone and the last point raises all.",
@@ -66,8 +67,8 @@ def circuit(folder, header, netlist):
     ]
     last = trim.POINTS - 1
     for k in range(trim.TAPS):
-        lines += [f"bfixed{k} fixed{k} 0 v = {{vdd}} * ((abs(v(select) - {k + 1}) < 0.5) || (v(select) > {last - 0.5}))",
-                  f"rfixed{k} fixed{k} d{k} {{fixed_ohm}}"]
+        lines += [f"bfixed{k} fixed{k} 0 v = v(vdd) * ((abs(v(select) - {k + 1}) < 0.5) || (v(select) > {last - 0.5}))",
+                  f"rfixed{k} fixed{k} d{k} {OPEN_OHM}"]
 
     lines += [
         "",
@@ -96,17 +97,16 @@ def control(corner_temp, corner_vdd):
         "set num_threads = 1",
         "",
         "* IMPULSE AT TRIM CONDITIONS",
-        f"alterparam vdd = {trim.TRIM_VDD_V}",
-        "reset",
         f"option temp = {trim.TRIM_TEMP_C}",
         f"tran 10n {stream.stop_time(bits.size):.6e}",
         *records("impulse", ("outp", "outn", "vdd")),
         "",
         "* DC LEVELS AT TRIM CONDITIONS",
-        f"alterparam line_ohm = {OPEN_OHM}",
-        "alterparam fixed_ohm = 1k",
-        "reset",
-        f"option temp = {trim.TRIM_TEMP_C}",
+        "* A latch flipped at a DC point never converges by plain Newton, so the",
+        "* sweep goes straight to gmin stepping (a fifth fewer iterations).",
+        "option noopiter",
+        *(f"alter rline{k} = {OPEN_OHM}" for k in range(trim.TAPS)),
+        *(f"alter rfixed{k} = 1k" for k in range(trim.TAPS)),
         f"dc vselect 0 {last} 1",
         *records("trim", VECTORS),
         "",
@@ -115,12 +115,12 @@ def control(corner_temp, corner_vdd):
         "let level = v(outp) - v(outn)",
         f"let untrimmed = (level[{last}] - level[0]) / 2",
         f"let chosen = {trim.CODES - 1} - ({above})",
-        'set chosen = "$&chosen"',
         "",
         "* FULL SCALE AT THE CORNER",
-        f"alterparam vdd = {corner_vdd}",
-        "alterparam code = $chosen",
-        "reset",
+        f"alter vsupply dc = {corner_vdd}",
+        *(line for bit in range(4) for line in (
+            f"let pin = {corner_vdd} * (floor(chosen/{1 << bit}) - 2*floor(chosen/{2 << bit}))",
+            f"alter vtrim{bit} dc = $&pin")),
         f"option temp = {corner_temp}",
         f"dc vselect 0 {last} {last}",
         *records("corner", VECTORS),

@@ -114,7 +114,9 @@ def report(folder, bits=None, weights=None):
     time_n, outn = fir.load_samples(folder / "outn.txt")
     at = sample_times(bits.size)
     measured = sample(time_p, outp, at) - sample(time_n, outn, at)
-    error, first = fir.stream_error(measured, fir.ideal_output(bits, weights))
+    ideal = fir.ideal_output(bits, weights)
+    error, first = fir.stream_error(measured, ideal)
+    residual = fir.residual_pct(measured, ideal)
 
     time_v, vdd = fir.load_samples(folder / "vdd.txt")
     time_i, supply = fir.load_samples(folder / "supply.txt")
@@ -129,6 +131,7 @@ def report(folder, bits=None, weights=None):
     return {
         "error_pct": error,
         "first_error_pct": first,
+        "residual_pct": residual,
         "power_mw": 1e3 * power,
         "hold_margin_ns": 1e9 * margin,
     }

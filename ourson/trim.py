@@ -65,8 +65,12 @@ def fullscale_from_levels(all_ones_v, all_zeros_v):
 
 # TAP FIT
 
-def impulse_bits(taps=TAPS, lead=4, tail=4):
-    """A single 1 walked through every tap, with zeros either side."""
+def impulse_bits(taps=TAPS, lead=2, tail=0):
+    """A single 1 walked through every tap, after lead zeros that show the offset.
+
+    One sample a tap and the lead samples are all that the fit needs, and
+    every clock of the record costs about 3 s of simulation.
+    """
     if taps < 1 or lead < 1 or tail < 0:
         raise ValueError("the record needs at least one tap and one lead clock")
     return np.concatenate([

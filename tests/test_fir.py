@@ -119,3 +119,38 @@ def test_load_garbled_refused(tmp_path, text):
 def test_load_missing_refused(tmp_path):
     with pytest.raises(FileNotFoundError):
         fir.load_samples(tmp_path / "absent.txt")
+
+
+# RESIDUAL AFTER GAIN AND OFFSET
+
+def test_residual_known_answer(stream):
+    _, ideal = stream
+    wobble = 0.003 * np.cos(np.arange(ideal.size) * 2.1)
+    wobble -= np.polyval(np.polyfit(ideal, wobble, 1), ideal)
+    measured = 1.02 * ideal + 0.004 + wobble
+    expected = 100 * np.sqrt(np.mean(wobble ** 2)) / FS
+    assert fir.residual_pct(measured, ideal) == pytest.approx(expected, rel=1e-9)
+    assert fir.residual_pct(ideal + 2 * wobble, ideal) == pytest.approx(2 * expected, rel=1e-9)
+
+
+def test_residual_ignores_gain_and_offset_of_either_sign(stream):
+    _, ideal = stream
+    assert fir.residual_pct(0.97 * ideal - 0.01, ideal) < 1e-9
+    assert fir.residual_pct(-ideal + 0.01, ideal) < 1e-9
+
+
+def test_residual_sees_a_history_term(stream):
+    bits, ideal = stream
+    toggles = np.convolve(np.abs(np.diff(np.r_[0, bits])), np.ones(32))[: bits.size]
+    measured = ideal * (1 + 1e-4 * toggles)
+    assert fir.residual_pct(measured, ideal) > 1e-3
+
+
+def test_residual_refuses_bad_input(stream):
+    _, ideal = stream
+    with pytest.raises(ValueError):
+        fir.residual_pct(ideal[:-1], ideal)
+    with pytest.raises(ValueError):
+        fir.residual_pct(np.r_[ideal[:-1], np.nan], ideal)
+    with pytest.raises(ValueError):
+        fir.residual_pct(ideal, np.full(ideal.size, 0.3))

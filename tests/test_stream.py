@@ -164,3 +164,8 @@ def test_garbled_stimulus_fails(tmp_path):
     path.write_text("1\n0\n2\n")
     with pytest.raises(ValueError):
         stream.load_bits(path)
+
+
+def test_residual_of_a_pure_gain_error_is_zero(tmp_path, bits):
+    run_folder(tmp_path, bits, coefficients.load(), gain=1.0147)
+    assert stream.report(tmp_path)["residual_pct"] < 1e-6

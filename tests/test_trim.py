@@ -86,9 +86,9 @@ def test_fullscale_from_levels():
 
 def test_impulse_record():
     bits = trim.impulse_bits()
-    assert bits.size == 40
+    assert bits.size == 34
     assert bits.sum() == 1
-    assert bits[4] == 1
+    assert bits[2] == 1
 
 
 def test_fit_known_answer(record):
