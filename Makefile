@@ -8,10 +8,11 @@ CORNER ?= tt
 SIMFLAGS ?= -j 1
 COSIM := build/cosim/delay_line.so
 DIN := build/stream/din.txt
+GDS := build/gds/unit_array.gds
 
-.PHONY: all venv test check signoff stream sim plots coefficients gmid stimulus clean
+.PHONY: all venv test check signoff stream sim plots coefficients gmid stimulus gds placement clean
 
-all: $(COSIM) $(DIN)
+all: $(COSIM) $(DIN) $(GDS)
 
 venv: $(VENV)/.done
 
@@ -34,12 +35,19 @@ $(COSIM): rtl/delay_line.sv rtl/delay_line_cosim.sv
 $(DIN): tests/cases/stream_stimulus.txt ourson/stream.py $(VENV)/.done
 	$(RUN) $(PY) -m ourson.stream --source $@
 
+# UNIT ARRAY LAYOUT
+$(GDS): layout/unit_array.py layout/placement.txt data/coefficients.txt $(VENV)/.done
+	$(RUN) $(PY) layout/unit_array.py --out $@
+
+gds: $(GDS)
+
 # TESTS AND SIGN-OFF
 test: all
 	$(RUN) $(PY) -m pytest -q
 
 signoff: all
 	$(RUN) signoff run $(CONFIG)
+	$(RUN) signoff run signoff/unit_array.toml
 
 check: test signoff
 
@@ -60,6 +68,10 @@ gmid: $(VENV)/.done
 
 stimulus: $(VENV)/.done
 	$(RUN) $(PY) -m ourson.modulator
+
+# The search stops after a fixed count of nodes and takes about six minutes.
+placement: $(VENV)/.done
+	$(RUN) $(PY) layout/placement.py
 
 clean:
 	rm -rf build
