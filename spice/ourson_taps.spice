@@ -49,44 +49,10 @@ xtap31 d31 clk clkb vlow vcasc tail31 outp outn vdd vss tap units=1
 xload outp outn vss load
 
 * ESTIMATED WIRING
-* Placeholders until the array is drawn: 2 fF per unit on each tail, 0.2 pF per output rail,
-* 1 pF on each gate line and 0.3 pF on each clock rail.
-cwtail0 tail0 vdd 2f
-cwtail1 tail1 vdd 4f
-cwtail2 tail2 vdd 8f
-cwtail3 tail3 vdd 12f
-cwtail4 tail4 vdd 18f
-cwtail5 tail5 vdd 24f
-cwtail6 tail6 vdd 30f
-cwtail7 tail7 vdd 36f
-cwtail8 tail8 vdd 40f
-cwtail9 tail9 vdd 44f
-cwtail10 tail10 vdd 46f
-cwtail11 tail11 vdd 46f
-cwtail12 tail12 vdd 46f
-cwtail13 tail13 vdd 46f
-cwtail14 tail14 vdd 44f
-cwtail15 tail15 vdd 44f
-cwtail16 tail16 vdd 44f
-cwtail17 tail17 vdd 44f
-cwtail18 tail18 vdd 46f
-cwtail19 tail19 vdd 46f
-cwtail20 tail20 vdd 46f
-cwtail21 tail21 vdd 46f
-cwtail22 tail22 vdd 44f
-cwtail23 tail23 vdd 40f
-cwtail24 tail24 vdd 36f
-cwtail25 tail25 vdd 30f
-cwtail26 tail26 vdd 24f
-cwtail27 tail27 vdd 18f
-cwtail28 tail28 vdd 12f
-cwtail29 tail29 vdd 8f
-cwtail30 tail30 vdd 4f
-cwtail31 tail31 vdd 2f
+* The tails and gate lines carry the extracted array's wiring. The output and clock rails
+* keep their estimates: 0.2 pF on each output rail and 0.3 pF on each clock rail.
 cwoutp outp vss 0.2p
 cwoutn outn vss 0.2p
-cwvbp vbp vdd 1p
-cwvcas vcas vdd 1p
 cwclk clk vss 0.3p
 cwclkb clkb vss 0.3p
 .ends ourson_taps
