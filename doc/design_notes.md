@@ -129,3 +129,125 @@ output's settle time as the run's length after t0, a lower bound that fails
 the row. The noise deck counts whatever the operating point leaves outside its
 tolerance as error beside the noise, so a wrong bias gives a failing figure
 (-9.4 dB with the gate line undriven at tt).
+
+## Layout
+
+The unit array is drawn by `layout/unit_array.py` with gdstk (`make gds`,
+written to `build/gds/unit_array.gds`) from the placement table
+`layout/placement.txt`. `signoff/unit_array.toml` checks it alone: DRC in
+KLayout and Magic, LVS by netgen against `spice/unit_array.spice`, and a
+capacitance-only extraction, which the whole circuit then simulates.
+
+![Unit array](unit_array.png)
+
+### Unit and array
+Each unit is one vertical diffusion: the vdd contacts at the top, the
+source device (W 1, L 8), the internal node with its contacts, the cascode
+(W 2, L 1) and the drain contacts at the bottom. Every unit has the same
+orientation. The units sit on a grid of 2.8 by 11.06 um, and each row
+shares an n-tap band and a vdd rail on met1 above its sources. The long
+gates and the cascode gates of a row are two poly strips, contacted once at
+the row's right end.
+
+| Rows | Holds |
+|---|---|
+| 0 | the reference stack, 49 units on vbp and vcas |
+| 1 to 5 and -1 to -5 | the 490 tap units on vbp_taps and vcas_taps, 49 columns each |
+| 6 and -6, columns 25 and -25 | 124 dummies, with gates, internal nodes and drains on vdd |
+
+The dummies carry exactly the unit's drawing, so every active unit sees the
+same neighbours. LVS drops them as shorted devices.
+
+### Common centroid
+The reference stack fills row 0, so its centroid is the array's centre.
+Every tap's units are placed so that their centroid is the centre too:
+- whole image pairs, (c, r) and (-c, -r);
+- for taps with an odd count, one triple (2a, r0), (-a, r1), (-a, r2) with
+  r0 + r1 + r2 = 0, whose image through the centre belongs to the partner
+  tap 31 - k, which has the same count;
+- taps 6 and 25 hold their triples in the centre column.
+
+Taps 0 and 31 own one unit each. A single unit has its centroid at its own
+cell, and the centre cell belongs to the reference stack, so these two sit
+at (0, 1) and (0, -1), images of each other and one row pitch from the
+centre. `layout/unit_array.py` checks every count and centroid before it
+draws.
+
+`layout/placement.py` (`make placement`, about five minutes) finds the
+table as a small MILP over the 24 column pairs: each column pair holds ten
+image pairs, and the search keeps to at most three groups over any column
+with the fewest groups per column overall (104 group-column pairs).
+
+### Wiring
+Each group present in a column gets two met2 wires over that column, one
+for its tails and one for its internal nodes. The wires of each group meet
+on a met1 track over the long gates of the row nearest to all of them, so
+the internal nodes of a group are one net (s0 to s31, sref), which makes
+its devices parallel for LVS. One tail wire of each tap runs on down to the
+bottom edge as its pin.
+
+| Pin | Layer | Place |
+|---|---|---|
+| tail0 to tail31 | met2 | bottom edge |
+| ref, vcas, vbp, vcas_taps, vbp_taps | met2 | lines right of the array, inner first, labelled at the bottom |
+| vdd | met2 | buses on both sides, 2 um wide, labelled on the right one |
+| s0 to s31, sref | met1 or met2 | names on the internal-node tracks, not pins |
+
+### Figures
+From `signoff run signoff/unit_array.toml` on this layout:
+
+| Figure | Value |
+|---|---|
+| area | 21943 um2 (151.25 by 145.08 um) |
+| wiring capacitance, all nets | 6234 fF |
+| of which vdd to the substrate (n-well) | 2335 fF |
+| of which the tap gate lines (vbp_taps, vcas_taps) | 1476 and 235 fF |
+| tails, all | 1938 fF, 9 to 100 fF per tap |
+| tails to nets other than tails | 971 fF, 2.0 fF per unit |
+| tap current against its coefficient, worst of 18 mismatch runs | 0.83% of the largest tap (limit 1.5%) |
+
+The DC error between a tap and the reference stack without mismatch is
+0.01 to 0.03% of the largest tap at the three corners. Over six draws at tt
+the 23-unit taps scatter with 0.31% rms, which sets the row's limit near
+five sigma.
+
+### First search over single cells did not finish
+A MILP that gave each of the 490 cells a tap and asked for every centroid
+at the centre ran for 15 minutes without a feasible point. Working on
+column pairs, with the triples as the only cells that break the image
+pairs, leaves the centroids exact by construction and solves in seconds
+for a feasible point.
+
+### Tails coupled to internal nodes
+The first wiring put each group's tail and internal-node wires side by side,
+and its two join tracks next to each other. Extraction then gave 1639 fF
+from the tails to other nets, most of it to their own internal nodes. All
+tails follow vlow together, so tail-to-tail coupling carries no charge,
+while tail-to-internal-node coupling does. The wires are now ordered tails
+first and internal nodes second, the order turns over from one column to
+the next, and the join tracks of the two kinds use separate halves of each
+row. That left 971 fF from the tails to other nets.
+
+### A lone unit's internal node under the met1 area rule
+Taps 0 and 31 need no internal-node wire, and the bare met1 pad over their
+contact (0.075 um2) failed m1.6 in both decks. The pad is now 0.4 um wide.
+
+### The extracted array in the whole circuit
+The whole circuit now simulates Magic's extraction of the array: 1078 unit
+devices and 248 shorted dummies, each unit with a mismatch draw of its own,
+in place of 66 grouped instances. One trim run at tt took 204 s of ngspice
+CPU on the schematic and 627 to 662 s on the extraction, and the loop bench
+at tt went from 65 s to 7 minutes. The loop bench also probes array devices
+by their schematic names (xarray.xcref, xs10, xc10, xsref), which the
+extraction does not keep, so its run stops with an error. A netlist of the
+same extraction with the parallel units of each group merged into one
+instance named as in the schematic, and the dummies dropped, ran the trim
+run in 256 s and the loop bench in 91 s, with the loop's probes working.
+That netlist is not used yet.
+
+The fit between fitted and simulated tap steps, nominal at tt, was 0.297%
+of the largest tap with no tail wiring at all, 0.450% with the first cut's
+estimated loads, and 0.519% on the extraction, whose tails carry 1.94 pF in
+all. The gate lines lost part of their estimated load as well (vcas has
+0.29 pF of wiring where 1 pF was estimated). Putting 0.7 pF back on vcas
+and 0.3 pF on vbp brought the fit to 0.488%.
