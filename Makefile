@@ -45,9 +45,10 @@ gds: $(GDS)
 test: all
 	$(RUN) $(PY) -m pytest -q
 
+# The array's own run takes -j 1, which keeps KLayout's DRC on one thread.
 signoff: all
 	$(RUN) signoff run $(CONFIG)
-	$(RUN) signoff run signoff/unit_array.toml
+	$(RUN) signoff run signoff/unit_array.toml -j 1
 
 check: test signoff
 
