@@ -236,7 +236,7 @@ contact (0.075 um2) failed m1.6 in both decks. The pad is now 0.4 um wide.
 The whole circuit now simulates Magic's extraction of the array: 1078 unit
 devices and 248 shorted dummies, each unit with a mismatch draw of its own,
 in place of 66 grouped instances. One trim run at tt took 204 s of ngspice
-CPU on the schematic and 627 to 662 s on the extraction, and the loop bench
+CPU on the schematic and 627 to 761 s on the extraction (six draws), and the loop bench
 at tt went from 65 s to 7 minutes. The loop bench also probes array devices
 by their schematic names (xarray.xcref, xs10, xc10, xsref), which the
 extraction does not keep, so its run stops with an error. A netlist of the
@@ -248,6 +248,8 @@ That netlist is not used yet.
 The fit between fitted and simulated tap steps, nominal at tt, was 0.297%
 of the largest tap with no tail wiring at all, 0.450% with the first cut's
 estimated loads, and 0.519% on the extraction, whose tails carry 1.94 pF in
-all. The gate lines lost part of their estimated load as well (vcas has
+all. Over six draws at tt the extraction gave 0.464 to 0.608%, against
+the limit of 0.5%, while full scale after trim stayed within 0.5961 to
+0.6016 V. The gate lines lost part of their estimated load as well (vcas has
 0.29 pF of wiring where 1 pF was estimated). Putting 0.7 pF back on vcas
 and 0.3 pF on vbp brought the fit to 0.488%.
