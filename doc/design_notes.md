@@ -247,9 +247,9 @@ That netlist is not used yet.
 
 The fit between fitted and simulated tap steps, nominal at tt, was 0.297%
 of the largest tap with no tail wiring at all, 0.450% with the first cut's
-estimated loads, and 0.519% on the extraction, whose tails carry 1.94 pF in
-all. Over six draws at tt the extraction gave 0.464 to 0.608%, against
+estimated loads, and 0.519% on the merged netlist of the extraction, whose
+tails carry 1.94 pF in all. Over six draws at tt the extraction gave 0.464 to 0.608%, against
 the limit of 0.5%, while full scale after trim stayed within 0.5961 to
 0.6016 V. The gate lines lost part of their estimated load as well (vcas has
 0.29 pF of wiring where 1 pF was estimated). Putting 0.7 pF back on vcas
-and 0.3 pF on vbp brought the fit to 0.488%.
+and 0.3 pF on vbp in the merged netlist brought the fit to 0.488%.
