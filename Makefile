@@ -9,10 +9,11 @@ SIMFLAGS ?= -j 1
 COSIM := build/cosim/delay_line.so
 DIN := build/stream/din.txt
 GDS := build/gds/unit_array.gds
+EXTRACTED := build/extracted/unit_array_merged.spice
 
-.PHONY: all venv test check signoff stream sim plots coefficients gmid stimulus gds placement clean
+.PHONY: all venv test check signoff stream sim plots coefficients gmid stimulus gds placement crossings clean
 
-all: $(COSIM) $(DIN) $(GDS)
+all: $(COSIM) $(DIN) $(GDS) $(EXTRACTED)
 
 venv: $(VENV)/.done
 
@@ -41,6 +42,13 @@ $(GDS): layout/unit_array.py layout/placement.txt data/coefficients.txt $(VENV)/
 
 gds: $(GDS)
 
+# The whole circuit simulates the array's own extraction with each group's
+# parallel units merged into one device, which takes a trim run from about
+# 700 s of CPU on the flat extraction to about 250 s.
+$(EXTRACTED): $(GDS) layout/merge_units.py spice/unit_array.spice signoff/unit_array.toml
+	$(RUN) signoff extract signoff/unit_array.toml unit_array
+	$(RUN) $(PY) layout/merge_units.py build/extracted/unit_array.spice --out $@
+
 # TESTS AND SIGN-OFF
 test: all
 	$(RUN) $(PY) -m pytest -q
@@ -58,6 +66,17 @@ sim: all
 
 stream:
 	$(MAKE) sim BENCH=stream CORNER=$(CORNER)
+
+# CORNER CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges,
+# outside CI. Results are recorded by hand in doc/crossings.md.
+CROSSINGS := ss_cold_1v89,ff_hot_1v71,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot
+JOBS ?= 2
+crossings: all
+	$(RUN) signoff sim crossings/ourson_taps.toml loop startup noise toggle rails stream \
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/ourson_taps
+	$(RUN) signoff sim crossings/unit_array.toml array --corner $(CROSSINGS) -j $(JOBS) \
+		--out build/crossings/unit_array
 
 # GENERATED DATA
 # Each writes a committed file that says it is generated.
