@@ -8,10 +8,12 @@ CORNER ?= tt
 SIMFLAGS ?= -j 1
 COSIM := build/cosim/delay_line.so
 DIN := build/stream/din.txt
+GDS := build/gds/unit_array.gds
+EXTRACTED := build/extracted/unit_array_merged.spice
 
-.PHONY: all venv test check signoff stream sim plots coefficients gmid stimulus clean
+.PHONY: all venv test check signoff stream sim plots coefficients gmid stimulus gds placement crossings clean
 
-all: $(COSIM) $(DIN)
+all: $(COSIM) $(DIN) $(GDS) $(EXTRACTED)
 
 venv: $(VENV)/.done
 
@@ -34,12 +36,27 @@ $(COSIM): rtl/delay_line.sv rtl/delay_line_cosim.sv
 $(DIN): tests/cases/stream_stimulus.txt ourson/stream.py $(VENV)/.done
 	$(RUN) $(PY) -m ourson.stream --source $@
 
+# UNIT ARRAY LAYOUT
+$(GDS): layout/unit_array.py layout/placement.txt data/coefficients.txt $(VENV)/.done
+	$(RUN) $(PY) layout/unit_array.py --out $@
+
+gds: $(GDS)
+
+# The whole circuit simulates the array's own extraction with each group's
+# parallel units merged into one device, which takes a trim run from about
+# 700 s of CPU on the flat extraction to about 250 s.
+$(EXTRACTED): $(GDS) layout/merge_units.py spice/unit_array.spice signoff/unit_array.toml
+	$(RUN) signoff extract signoff/unit_array.toml unit_array
+	$(RUN) $(PY) layout/merge_units.py build/extracted/unit_array.spice --out $@
+
 # TESTS AND SIGN-OFF
 test: all
 	$(RUN) $(PY) -m pytest -q
 
+# The array's own run takes -j 1, which keeps KLayout's DRC on one thread.
 signoff: all
 	$(RUN) signoff run $(CONFIG)
+	$(RUN) signoff run signoff/unit_array.toml -j 1
 
 check: test signoff
 
@@ -49,6 +66,17 @@ sim: all
 
 stream:
 	$(MAKE) sim BENCH=stream CORNER=$(CORNER)
+
+# CORNER CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges,
+# outside CI. Results are recorded by hand in doc/crossings.md.
+CROSSINGS := ss_cold_1v89,ff_hot_1v71,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot
+JOBS ?= 2
+crossings: all
+	$(RUN) signoff sim crossings/ourson_taps.toml loop startup noise toggle rails stream \
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/ourson_taps
+	$(RUN) signoff sim crossings/unit_array.toml array --corner $(CROSSINGS) -j $(JOBS) \
+		--out build/crossings/unit_array
 
 # GENERATED DATA
 # Each writes a committed file that says it is generated.
@@ -60,6 +88,10 @@ gmid: $(VENV)/.done
 
 stimulus: $(VENV)/.done
 	$(RUN) $(PY) -m ourson.modulator
+
+# The search stops after a fixed count of nodes and takes about six minutes.
+placement: $(VENV)/.done
+	$(RUN) $(PY) layout/placement.py
 
 clean:
 	rm -rf build
