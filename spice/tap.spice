@@ -19,7 +19,7 @@ xnkeepqb qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 
 xpkeepqb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; L 0.5 keeps the keeper weaker than the pass gates
 
 * MERGE PULSE
-* merge is high for about 10 ns after every falling clock edge and holds both switches on.
+* hold is low for about 10 ns after every falling clock edge, and both switches are on meanwhile.
 * Each tap therefore drops exactly one switch gate into vlow on every clock, whether its bit
 * changed or not, so the charge in vlow, the rails' ripple and the state of the tail and
 * both cascode sources at the end of the pulse are the same on every clock. A separate dummy
@@ -30,24 +30,37 @@ xnstarve starve vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0
 xcslow vss slow vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; about 0.13 pF, sets the pulse length with xnstarve
 xnlate late slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, squares up the slow ramp
 xplate late slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice the nmos for equal edges
-xnmerge1 merge clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, nor of clk and late
-xnmerge2 merge late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum
-xpmerge1 mergestack clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.5 ps=3.5  ; four times minimum, two in series against the nmos
-xpmerge2 merge late mergestack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.5 ps=3.5  ; four times minimum, two in series against the nmos
+xnearly early late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum
+xpearly early late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice the nmos for equal edges
+xnhold1 hold clkb holdstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; nand of clkb and early, twice minimum for two in series
+xnhold2 holdstack early vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice minimum for two in series
+xphold1 hold clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as the nmos, two in parallel
+xphold2 hold early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as the nmos, two in parallel
+
+* SELECT
+* selp is high when q is high or hold is low, and seln likewise with qb. Each switch gate has
+* a single pull-down driven by its select, so a tap whose bit changes turns over the same
+* driver gates as one whose bit holds. With q and the pulse on separate pull-downs, a bit
+* change turned a pair of drivers over, and their channel charge left the toggling run 1 mV
+* higher on vlow. hold falls one gate after clkb rises, before the latch output moves, so
+* neither select glitches.
+xnselp1 selp qb selpstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice minimum for two in series
+xnselp2 selpstack hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice minimum for two in series
+xpselp1 selp qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as the nmos, two in parallel
+xpselp2 selp hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as the nmos, two in parallel
+xnseln1 seln q selnstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice minimum for two in series
+xnseln2 selnstack hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice minimum for two in series
+xpseln1 seln q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as the nmos, two in parallel
+xpseln2 seln hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as the nmos, two in parallel
 
 * DRIVERS
-* A switch gate falls to vlow while its side is selected or merge is high. It rises only when
-* neither holds and the other gate is already low, so the gates cross low and the tail never
-* floats.
-xndrivep gatep q vlow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; about 0.3 ns fall into a 23-unit switch gate
-xnmergep gatep merge vlow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as xndrivep
-xpdrivep gatep q stackp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, the slow rise is wanted
-xpmergep stackp merge lockp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, in series with the pull-up
+* A switch gate falls to vlow while its select is high. It rises only when the select is low
+* and the other gate is already low, so the gates cross low and the tail never floats.
+xndrivep gatep selp vlow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; about 0.3 ns fall into a 23-unit switch gate
+xpdrivep gatep selp lockp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, the slow rise is wanted
 xplockp lockp gaten vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, in series with the pull-up
-xndriven gaten qb vlow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; about 0.3 ns fall into a 23-unit switch gate
-xnmergen gaten merge vlow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as xndriven
-xpdriven gaten qb stackn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, the slow rise is wanted
-xpmergen stackn merge lockn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, in series with the pull-up
+xndriven gaten seln vlow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; about 0.3 ns fall into a 23-unit switch gate
+xpdriven gaten seln lockn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, the slow rise is wanted
 xplockn lockn gatep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, in series with the pull-up
 
 * SWITCHES AND CASCODES

@@ -49,6 +49,8 @@ at under 0.15 mV of baseline movement.
 | 1 | merge pulse of 2.5 ns, so every tap drops one switch gate into vlow on every clock; shunt regulator with 50 uA standing current on 5 pF | 1.7 | 5.4 | | -0.33% |
 | 2 | as 1 with a mirror ratio of 8 on 2.5 pF, 1.7 pF on replica, and vcasc driven by an nmos follower | 5.4 | 6.7 | | -0.03% |
 | 3 | as 2 with a narrower pair on 3.4 pF and a merge pulse of 5 ns | 3.2 | 6.1 | | -0.05% |
+| 4 | merge pulse of 10 ns, follower at 20 uA, pull-up of 96 array units, on the extracted array | 4.0 | 8.6 | 4.4 | |
+| 5 | one select (q or the pulse) per switch gate drives its single pull-down | 2.3 | 2.2 | 1.4 | |
 
 Figures in uV of difference_uv. The first cut ran `signoff sim
 signoff/ourson_taps.toml toggle --corner tt` on the committed cells (3.5
@@ -58,5 +60,10 @@ deck's 8 clocks, and a scratch run of the same deck over 24 clocks settled at
 same deck on scratch copies of the cells with the kit header that signoff
 writes, over 24, 10 and 8 clocks. Attempt 1 met the limit, but its held
 output sat 0.33% below the DC output, because vlow and vcasc were still
-recovering at the sample instant, and the fit compares the two.
+recovering at the sample instant, and the fit compares the two. Attempts 4
+and 5 ran `signoff sim signoff/ourson_taps.toml toggle --corner C` after
+merging the drawn array, whose extracted tails replaced the 2 fF a unit of
+wiring estimate. Before that merge, attempt 4 with an earlier return path for
+the follower's diode current gave 2.4, 5.1 and 3.2 uV. Attempt 5 took 10.0
+to 11.1 minutes of CPU a corner.
 

@@ -111,14 +111,15 @@ then drops exactly one switch gate into vlow on every clock, whatever its bit
 does, and the tail and both cascode sources start from the same state. The
 plan's dummy gate per tap would do the first part only, and it would have to
 match the switch gate's charge within 1%, while the merge uses the switch
-itself. The difference fell to 2 to 5 uV over the corners.
+itself. With the select described below, the difference is 1.4 to 2.3 uV
+over the corners.
 
 ### vlow took the whole clock to recover
 With every tap dumping on every clock, about 0.5 pC reaches vlow at each
 falling edge (6 uA on average at tt), more than the first-cut regulator could
 sink. vlow rose by 160 mV and the output by 2%. The regulator now runs 50 uA
 of standing shunt current at a mirror ratio of 8 on 3.4 pF, so vlow is back
-within a millivolt about 30 ns after the edge. Its phase margin is 69 to 78
+within a millivolt about 30 ns after the edge. Its phase margin is 70 to 77
 degrees over the corners with and without an 8 uA load (rails bench).
 
 ### The regulator pair kicked its own reference
@@ -143,14 +144,26 @@ the diode's unit from cascref was tried first, but at the 0.1 V of cascref at
 ss_cold its current fell 10% short of its pmos source, and a cascode to hold
 its drain ran out of room at ff_hot.
 
+### Toggling taps turned their drivers over
+After the array was extracted the toggle bench gave 8.6 uV at ss_cold. In the
+toggling run vlow rose 1 mV more at each falling edge. The bit change turned
+one q-driven pull-down off and the other on in every toggling tap, and their
+channel charge went into vlow. vcasc carried the difference for 30 ns, and the
+floating cascode sources on the off side kept it until the sample instant,
+because their leakage into the off output depends on where they sit. Each
+switch gate now has a single pull-down driven by a select (q or the pulse),
+so a tap whose bit changes turns over the same driver gates as one whose bit
+holds. The select's pulse input falls one gate after clkb, ahead of the latch
+output, so neither select glitches. ss_cold came down to 3.2 uV.
+
 ### Merge pulse length
-With a 2.5 ns pulse the mid node of the side that had been off was not yet
-charged when the pulse ended, so toggling taps left the pulse in another
-state than held taps. The toggle bench gave 5.4 uV at tt and 6.7 uV at
-ss_cold. A 5 ns pulse gave 3.2 uV at tt and 6.1 uV at ss_cold, and the
-10 ns pulse 2.4 and 5.1 uV. The pulse is a starved inverter into 0.13 pF, and
-its length stays within 9 to 11 ns over the corners because the starving
-device has its full gate drive.
+Before the select of the previous note, the toggle bench gave 5.4 uV at tt
+and 6.7 uV at ss_cold with a 2.5 ns pulse, 3.2 and 6.1 uV with 5 ns, and 2.4
+and 5.1 uV with 10 ns. A longer pulse leaves the cascode sources of both
+sides nearer the same level when it ends. The pulse is a starved inverter
+into 0.13 pF, and its length stays within 9 to 11 ns over the corners because
+the starving device has its full gate drive. Charging that node takes about
+3 uA a tap from the supply, 0.1 mW in all.
 
 ## Benches
 
