@@ -1,5 +1,5 @@
-* Bias of the unit array: V-to-I loop, trim chain, cascode and switch rails
-.subckt bias vdd vss vref trim0 trim1 trim2 trim3 ref vbp vcas vlow vcasc
+* Bias of the unit array: V-to-I loop, trim chain, cascode and switch rails, gate-line filters
+.subckt bias vdd vss vref trim0 trim1 trim2 trim3 ref vbp vbp_taps vcas vcas_taps vlow vcasc
 
 * TRIM COMPLEMENTS
 xinv0p trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1
@@ -129,6 +129,21 @@ xkickn kick repout vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=1 nf=1 ad=1.595 as=1.
 xpullvbp vbp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1
 xpullvcas vcas kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1
 
+* GATE-LINE FILTERS
+* The tap units take vbp and vcas through their own filters, so the loop's noise reaches
+* them only below 0.3 to 0.5 Hz. The switch rails take the filtered lines too, because
+* the tails carry their noise to the output. hold keeps both filters shorted until the
+* bias has settled. It rides vdd on its capacitor while kick is high and then falls at
+* 40 to 80 mV/us, so the bypasses open some 10 to 30 us after the supply reaches 1.71 V.
+xholdinvp kick_b kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1
+xholdinvn kick_b kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1
+xholdup hold kick_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1
+xholddown hold repout vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; 1/55 of the replica, 90 nA at tt
+xholdcap vdd hold sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult=1 m=1  ; 1.3 pF
+xfiltervbp vdd vss vbp vbp vbp_taps hold kick_b gate_filter
+xfiltervcas vdd vss vbp vcas vcas_taps hold kick_b gate_filter
+xcapvcas vdd vcas_taps vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6  ; about 5 pF, the cascode gates give only 1.5 pF
+
 * SWITCH RAILS
-xswitch vdd vss vbp vcas vlow vcasc switch_bias
+xswitch vdd vss vbp_taps vcas_taps vlow vcasc switch_bias
 .ends bias

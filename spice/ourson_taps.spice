@@ -5,8 +5,8 @@
 .subckt ourson_taps vdd vss vref clk_in clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 trim0 trim1 trim2 trim3 outp outn
 
 * BIAS AND ARRAY
-xbias vdd vss vref trim0 trim1 trim2 trim3 ref vbp vcas vlow vcasc bias
-xarray vdd vbp vcas vbp vcas ref tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail8 tail9 tail10 tail11 tail12 tail13 tail14 tail15 tail16 tail17 tail18 tail19 tail20 tail21 tail22 tail23 tail24 tail25 tail26 tail27 tail28 tail29 tail30 tail31 unit_array
+xbias vdd vss vref trim0 trim1 trim2 trim3 ref vbp vbp_taps vcas vcas_taps vlow vcasc bias
+xarray vdd vbp vcas vbp_taps vcas_taps ref tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail8 tail9 tail10 tail11 tail12 tail13 tail14 tail15 tail16 tail17 tail18 tail19 tail20 tail21 tail22 tail23 tail24 tail25 tail26 tail27 tail28 tail29 tail30 tail31 unit_array
 
 * CLOCK
 xclock clk_in clk clkb vdd vss clock_buffer
