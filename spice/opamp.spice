@@ -20,27 +20,29 @@ xs3 pg kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1
 xs5 n1 kick out vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1
 
 * INPUT STAGE
-* Split tails with a resistor between the sources cut gm to about 8 uS, so the
-* compensation capacitor stays near 10 pF while the tail nodes keep 0.36 V at ss_cold.
-xt1 s1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5  ; 3 uA, gm/ID 10 at L 2, table pfet_01v8_lvt
-xt2 s2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5  ; 3 uA, gm/ID 10 at L 2, table pfet_01v8_lvt
-xrd s1 s2 vss sky130_fd_pr__res_high_po_0p69 l=423 mult=1 m=1  ; 200 kOhm
-xp1 d1 inn s1 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1 mult=1  ; gm/ID 15 at L 1, table pfet_01v8_lvt
-xp2 n1 inp s2 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1 mult=1  ; gm/ID 15 at L 1, table pfet_01v8_lvt
-xm1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=3 mult=3  ; gm/ID 15 at L 2, table nfet_01v8
-xm2 n1 d1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=3 mult=3  ; gm/ID 15 at L 2, table nfet_01v8
+* One tail, so its mismatch and noise are common mode. The source resistors cut gm to
+* about 15 uS while 6 uA keeps the slew rate that start-up needs, and the pair and the
+* mirror are large for offset (about 1.3 mV sigma at the input) and flicker noise.
+xtail tail pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10  ; 6 uA, gm/ID 10 at L 2, table pfet_01v8_lvt
+xr1 tail s1 vss sky130_fd_pr__res_high_po_0p69 l=84 mult=1 m=1  ; 40 kOhm, 0.12 V at 3 uA
+xr2 tail s2 vss sky130_fd_pr__res_high_po_0p69 l=84 mult=1 m=1  ; 40 kOhm, 0.5 mV sigma of offset
+xp1 d1 inn s1 tail sky130_fd_pr__pfet_01v8_lvt w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4  ; W 48, gm/ID 12 at L 8, both in one well on tail
+xp2 n1 inp s2 tail sky130_fd_pr__pfet_01v8_lvt w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4  ; W 48, gm/ID 12 at L 8
+xm1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2  ; gm/ID 14 at L 16, near xo1's, so n1 sits at the level of d1
+xm2 n1 d1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2  ; 0.8 mV sigma at the input, gm_m/gm 2.8
 
 * OUTPUT STAGE
-xo1 out n1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=18 mult=18  ; 6 x xm2, same density, so no systematic offset
-xo2 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=30 mult=30  ; 19 uA, gm/ID 10 at L 2, table pfet_01v8_lvt
+xo1 out n1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=18 mult=18  ; gm/ID 15 at L 2, table nfet_01v8, output pole near 2 MHz with the tap gates on
+xo2 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=75 mult=75  ; 45 uA, gm/ID 10 at L 2, table pfet_01v8_lvt
 
 * COMPENSATION
-xrz out cz vss sky130_fd_pr__res_high_po_0p69 l=9.5 mult=1 m=1  ; 5 kOhm, about 1.5/gm of xo1
-xcc cz n1 sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mult=1 m=1  ; 9.8 pF, crossover near 400 kHz with the 37 pF gate line
+xrz out cz vss sky130_fd_pr__res_high_po_0p69 l=15.9 mult=1 m=1  ; 8 kOhm, zero near the output pole while the bypass holds the tap gates on vbp
+xcc cz n1 sky130_fd_pr__cap_mim_m3_1 w=63 l=63 mult=1 m=1  ; 8 pF, crossover 0.6 to 0.8 MHz
 
 * SUPPLY RAMP
 * The gate line rides the supply, so on a ramp xcc draws a current from n1 that the
-* input would otherwise have to supply with a 0.2 V error. xcd injects a like current
-* into the mirror, which takes it out of n1. Half of xcc keeps the phase margin above 60 deg.
-xcd vdd d1 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1 m=1  ; 5 pF
+* input would otherwise have to supply with a 0.1 V error. xcd injects a like current
+* into the mirror, which takes it out of n1. Half of xcc keeps the phase margin above
+* 60 deg, and more starves the slewing pair at the start of the ramp.
+xcd vdd d1 sky130_fd_pr__cap_mim_m3_1 w=45 l=45 mult=1 m=1  ; 4 pF
 .ends opamp
