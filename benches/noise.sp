@@ -1,8 +1,10 @@
-Ourson-Taps noise: in-band output noise at the static mid-scale code
+Ourson-Taps noise: in-band output noise at the mid-scale and full-scale codes
 * Taps 0 to 15 on outp and 16 to 31 on outn is balanced, because the
-* coefficients are symmetric. The clock is held low, so every latch is
-* transparent and the operating point has no metastable latch. The noise of a
-* clocked circuit is estimated here from .noise at this static code.
+* coefficients are symmetric, so the bias noise that moves every unit together
+* cancels there. With every tap on outp it does not cancel. The clock is held
+* low, so every latch is transparent and the operating point has no
+* metastable latch. ngspice has no periodic noise analysis, so the noise of
+* this clocked circuit is estimated from .noise at the two static codes.
 
 .include $ROOT/spice/ourson_taps.spice
 .include $ROOT/spice/bias.spice
@@ -95,85 +97,30 @@ cnextp outp 0 2p
 cnextn outn 0 2p
 
 .control
-* Vectors made by let belong to one plot, and every op opens a new one, so
-* results are carried between analyses in variables.
+* Vectors made by let belong to one plot, and every analysis opens a new one,
+* so results are carried between analyses in variables.
 op
 let level = v(vdd)
 set supply = $&level
 
 * FULL SCALE
-alter vd16 dc = $supply
-alter vd17 dc = $supply
-alter vd18 dc = $supply
-alter vd19 dc = $supply
-alter vd20 dc = $supply
-alter vd21 dc = $supply
-alter vd22 dc = $supply
-alter vd23 dc = $supply
-alter vd24 dc = $supply
-alter vd25 dc = $supply
-alter vd26 dc = $supply
-alter vd27 dc = $supply
-alter vd28 dc = $supply
-alter vd29 dc = $supply
-alter vd30 dc = $supply
-alter vd31 dc = $supply
+foreach index 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alter vd$index dc = $supply
+end
 op
 let level = v(outp) - v(outn)
 set all_high = $&level
-alter vd0 dc = 0
-alter vd1 dc = 0
-alter vd2 dc = 0
-alter vd3 dc = 0
-alter vd4 dc = 0
-alter vd5 dc = 0
-alter vd6 dc = 0
-alter vd7 dc = 0
-alter vd8 dc = 0
-alter vd9 dc = 0
-alter vd10 dc = 0
-alter vd11 dc = 0
-alter vd12 dc = 0
-alter vd13 dc = 0
-alter vd14 dc = 0
-alter vd15 dc = 0
-alter vd16 dc = 0
-alter vd17 dc = 0
-alter vd18 dc = 0
-alter vd19 dc = 0
-alter vd20 dc = 0
-alter vd21 dc = 0
-alter vd22 dc = 0
-alter vd23 dc = 0
-alter vd24 dc = 0
-alter vd25 dc = 0
-alter vd26 dc = 0
-alter vd27 dc = 0
-alter vd28 dc = 0
-alter vd29 dc = 0
-alter vd30 dc = 0
-alter vd31 dc = 0
+foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alter vd$index dc = 0
+end
 op
 let level = v(outp) - v(outn)
 set all_low = $&level
 
 * MID-SCALE OPERATING POINT
-alter vd0 dc = $supply
-alter vd1 dc = $supply
-alter vd2 dc = $supply
-alter vd3 dc = $supply
-alter vd4 dc = $supply
-alter vd5 dc = $supply
-alter vd6 dc = $supply
-alter vd7 dc = $supply
-alter vd8 dc = $supply
-alter vd9 dc = $supply
-alter vd10 dc = $supply
-alter vd11 dc = $supply
-alter vd12 dc = $supply
-alter vd13 dc = $supply
-alter vd14 dc = $supply
-alter vd15 dc = $supply
+foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter vd$index dc = $supply
+end
 op
 let full_scale = ($all_high - $all_low) / 2
 let mid_p = v(outp)
@@ -183,7 +130,9 @@ let load_n_ua = 1e6 * @r.xdut.xload.xrn.x0.rbody[i]
 let array_ua = load_p_ua + load_n_ua
 * The array current follows the resistor corner by design (vref over the
 * chain), so it is held to 250 uA scaled by the loads' own resistance here.
-let load_kohm = 1e3 * (mid_p / load_p_ua + mid_n / load_n_ua) / 2
+let load_p_kohm = 1e3 * mid_p / load_p_ua
+let load_n_kohm = 1e3 * mid_n / load_n_ua
+let load_kohm = (load_p_kohm + load_n_kohm) / 2
 let expected_ua = 250 * 2.4 / load_kohm
 echo "full_scale_v = $&full_scale"
 echo "outp_v = $&mid_p"
@@ -191,10 +140,14 @@ echo "outn_v = $&mid_n"
 echo "array_ua = $&array_ua"
 echo "load_kohm = $&load_kohm"
 set full_scale = $&full_scale
+set load_p_kohm = $&load_p_kohm
+set load_n_kohm = $&load_n_kohm
+set expected_ua = $&expected_ua
 let off_p = abs(mid_p / 0.3 - 1)
 let off_n = abs(mid_n / 0.3 - 1)
 let off_array = abs(array_ua / expected_ua - 1)
 let off_fs = abs(full_scale / 0.6 - 1)
+set off_fs = $&off_fs
 
 * OPERATING-POINT ERROR
 * Whatever the operating point leaves outside its tolerance (outputs 3%, array
@@ -210,13 +163,88 @@ if excess > 0
   echo "noise: operating point off mid-scale by $&excess V beyond its tolerance"
 end
 
-* IN-BAND NOISE
+* LOAD NOISE
+* Each load must show the thermal noise of its measured resistance at the output,
+* 4kTR, or the poly resistors are silent and the figures below read low. A miss
+* counts 1 V of error beside the noise in both figures.
+let kelvin = @r.xdut.xload.xrp.x0.rbody[temp] + 273.15
+set kelvin = $&kelvin
+noise v(outp, outn) vreference lin 1 1k 1k 1
+let thermal_p = 4 * 1.380649e-23 * $kelvin * 1e3 * $load_p_kohm
+let thermal_n = 4 * 1.380649e-23 * $kelvin * 1e3 * $load_n_kohm
+let ratio_p = (onoise_r.xdut.xload.xrp.x0.rbody^2 + onoise_r.xdut.xload.xrp.x0.rhead^2) / thermal_p
+let ratio_n = (onoise_r.xdut.xload.xrn.x0.rbody^2 + onoise_r.xdut.xload.xrn.x0.rhead^2) / thermal_n
+let load_noise_ratio = ratio_p
+if abs(ratio_n - 1) > abs(ratio_p - 1)
+  let load_noise_ratio = ratio_n
+end
+echo "load_noise_ratio = $&load_noise_ratio"
+let silent = 0
+if abs(load_noise_ratio - 1) > 0.1
+  echo "noise: a load's noise is $&load_noise_ratio of 4kTR"
+  let silent = 1
+end
+set silent = $&silent
+
+* MID-SCALE NOISE
+let density_nv = 1e9 * onoise_spectrum
+echo "midscale_1khz_nv_rthz = $&density_nv"
+noise v(outp, outn) vreference lin 1 20 20 1
+let density_nv = 1e9 * onoise_spectrum
+echo "midscale_20hz_nv_rthz = $&density_nv"
 * the integrated totals are the current plot after the analysis
 noise v(outp, outn) vreference dec 50 20 20k
+let total = sqrt(onoise_total^2 + $excess^2 + $silent)
 let noise_uv = 1e6 * onoise_total
-let below = 20 * log10((abs($full_scale) + 1e-9) / sqrt(2) / sqrt(onoise_total^2 + $excess^2))
+let below = 20 * log10((abs($full_scale) + 1e-9) / sqrt(2) / total)
 echo "noise_uv = $&noise_uv"
 echo "below_fs_db = $&below"
+
+* FULL-SCALE OPERATING POINT
+foreach index 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alter vd$index dc = $supply
+end
+op
+let top_p = v(outp)
+let top_n = v(outn)
+let top_ua = 1e6 * @r.xdut.xload.xrp.x0.rbody[i]
+echo "fullscale_outp_v = $&top_p"
+echo "fullscale_outn_v = $&top_n"
+let off_p = abs(top_p / 0.6 - 1)
+let off_n = abs(top_n) / 0.6
+let off_array = abs(top_ua / $expected_ua - 1)
+let excess_p = 0.6 * ((off_p - 0.03) + abs(off_p - 0.03)) / 2
+let excess_n = 0.6 * ((off_n - 0.03) + abs(off_n - 0.03)) / 2
+let excess_array = 0.6 * ((off_array - 0.05) + abs(off_array - 0.05)) / 2
+let excess_fs = 0.6 * (($off_fs - 0.03) + abs($off_fs - 0.03)) / 2
+let excess = excess_p + excess_n + excess_array + excess_fs
+set excess = $&excess
+if excess > 0
+  echo "noise: operating point off full scale by $&excess V beyond its tolerance"
+end
+
+* FILTER LEAKAGE
+* The tap units' gate line vbp_taps reaches vbp only through the filter, so any
+* leakage onto it shifts full scale by the units' gm/ID times its drop. xreps
+* is a unit copy on vbp at the unit current.
+let unit_gm_id = @m.xdut.xbias.xreps.msky130_fd_pr__pfet_01v8[gm] / @m.xdut.xbias.xreps.msky130_fd_pr__pfet_01v8[id]
+let leakage_shift_pct = 100 * unit_gm_id * (v(xdut.vbp) - v(xdut.vbp_taps))
+echo "unit_gm_id = $&unit_gm_id"
+echo "leakage_shift_pct = $&leakage_shift_pct"
+
+* FULL-SCALE NOISE
+noise v(outp, outn) vreference lin 1 1k 1k
+let density_nv = 1e9 * onoise_spectrum
+echo "fullscale_1khz_nv_rthz = $&density_nv"
+noise v(outp, outn) vreference lin 1 20 20
+let density_nv = 1e9 * onoise_spectrum
+echo "fullscale_20hz_nv_rthz = $&density_nv"
+noise v(outp, outn) vreference dec 50 20 20k
+let total = sqrt(onoise_total^2 + $excess^2 + $silent)
+let noise_uv = 1e6 * onoise_total
+let below = 20 * log10((abs($full_scale) + 1e-9) / sqrt(2) / total)
+echo "fullscale_noise_uv = $&noise_uv"
+echo "fullscale_below_fs_db = $&below"
 .endc
 
 .end
