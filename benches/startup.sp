@@ -2,16 +2,17 @@ Ourson-Taps startup: bias start-up on a 10 us supply ramp
 * Every tap is steered to outp, so started means outp - outn within 1% of 0.6 V.
 * The start is timed from t0, when the ramp passes 1.71 V, and judged against
 * 0.6 V itself, because a bias that never starts would settle at once against
-* its own final value.
+* its own final value. The run goes on until the gate-line filters have opened.
 
 .include $ROOT/spice/ourson_taps.spice
 .include $ROOT/spice/bias.spice
 
 * SUPPLY RAMP AND REFERENCE
-* The ramp starts at 0 V, so the operating point at t = 0 is the zero state.
-vsupply vdd 0 pwl(0 0 10u {vdd})
-vramp supply_ramp 0 pwl(0 0 10u {vdd})
-vreference vref_source 0 0.6
+* The ramp starts at 0 V, so the operating point at t = 0 is the zero state. The
+* dc values serve the operating point after the run.
+vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vramp supply_ramp 0 dc {vdd} pwl(0 0 10u {vdd})
+vreference vref_source 0 dc 0.6 ac 1
 rreference vref_source vref 1k
 
 * TRIM CODE 7
@@ -65,7 +66,7 @@ cnextn outn 0 2p
 
 .control
 set failed = 0
-tran 10n 16u 0 20n
+tran 10n 45u 0 50n
 let supply = v(vdd)[length(v(vdd)) - 1]
 let t0 = 10e-6*1.71/supply
 let t0_us = 1e6*t0
@@ -109,6 +110,55 @@ if gate_line < 0
 else
   let vbp_us = 1e6*(gate_line - t0)
   echo "vbp_us = $&vbp_us"
+end
+
+* FILTER BYPASS
+* hold opens the gate-line filters 10 to 25 us after the start-up pull-downs let go, and
+* below 0.3 V both bypasses are off. The full scale that the filters hold at the end of
+* the run, against the operating point,
+* is the step that the bypass leaves. It dies away with the filters' own time constant,
+* taken from the corner of the response from vref to the output, and bypass_settle_s is
+* the time it takes to fall below 0.001% of full scale. A bypass still closed at the end
+* is printed as a step of 100%.
+let hold = v(xdut.xbias.hold)
+set end_scale = "$&final"
+if hold[length(hold) - 1] > 0.3
+  echo "not opened: hold is still above 0.3 V at the end of the run"
+  set bypass_step = 100
+else
+  meas tran bypass_open when hold=0.3 fall=1
+  let bypass_open_us = 1e6*(bypass_open - t0)
+  echo "bypass_open_us = $&bypass_open_us"
+  set bypass_step = 0
+end
+op
+let operating_scale = v(outp) - v(outn)
+echo "operating_scale_v = $&operating_scale"
+if $bypass_step = 0
+  let bypass_step_pct = 100*($end_scale - operating_scale)/0.6
+else
+  let bypass_step_pct = 100
+end
+echo "bypass_step_pct = $&bypass_step_pct"
+set bypass_step = "$&bypass_step_pct"
+ac dec 20 1m 1k
+let response = mag(v(outp) - v(outn))/mag(v(vref))
+let low_response = response[0]
+echo "low_frequency_response = $&low_response"
+let corner = -1
+meas ac corner when response=0.7071*low_response fall=1
+if corner < 0
+  echo "error: no corner found in the response from vref to the output"
+  set failed = 1
+else
+  let time_constant = 1/(2*pi*corner)
+  let bypass_settle_s = 0
+  if abs($bypass_step) > 0.001
+    let bypass_settle_s = time_constant*ln(abs($bypass_step)/0.001)
+  end
+  echo "filter_corner_hz = $&corner"
+  echo "filter_time_constant_s = $&time_constant"
+  echo "bypass_settle_s = $&bypass_settle_s"
 end
 
 if $failed = 1
