@@ -2,7 +2,12 @@ Ourson-Taps loop: V-to-I loop gain, chain current and bias headroom
 * The loop gain is taken at the chain top of a second bias and unit array, with
 * Middlebrook's voltage and current injections. Every path from the op-amp back
 * to the chain (gate line, and vcas through the cascode) passes that node, so
-* the two runs give the whole return ratio with every real load in place.
+* the two runs give the whole return ratio with every real load in place. A third
+* copy has its gate-line filters shorted, as the bypass holds them during start-up,
+* so the op-amp also drives the tap units' gates.
+* Inside the unit array only node voltages are probed, because the extracted
+* array renumbers its devices. A unit's Vdsat comes from the bias's own unit
+* copies (xreps, xrepc) at the same gate voltages and current.
 
 .include $ROOT/spice/ourson_taps.spice
 .include $ROOT/spice/bias.spice
@@ -121,13 +126,22 @@ vloop2 loop_trim2_source 0 0
 rloop2 loop_trim2_source loop_trim2 1k
 vloop3 loop_trim3_source 0 0
 rloop3 loop_trim3_source loop_trim3 1k
-xloop_bias vdd 0 vref loop_trim0 loop_trim1 loop_trim2 loop_trim3 loop_chain loop_vbp loop_vcas loop_vlow loop_vcasc bias
+xloop_bias vdd 0 vref loop_trim0 loop_trim1 loop_trim2 loop_trim3 loop_chain loop_vbp loop_vbp_taps loop_vcas loop_vcas_taps loop_vlow loop_vcasc bias
 vinject loop_chain loop_ref dc 0 ac 0
 iinject 0 loop_chain dc 0 ac 0
-xloop_array vdd loop_vbp loop_vcas loop_vbp loop_vcas loop_ref ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail unit_array
+xloop_array vdd loop_vbp loop_vcas loop_vbp_taps loop_vcas_taps loop_ref ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail ltail unit_array
 xloop_load ltail ltail 0 load
 cloop_vbp loop_vbp vdd 1p
 cloop_vcas loop_vcas vdd 1p
+
+* START-UP LOOP COPY
+xshort_bias vdd 0 vref loop_trim0 loop_trim1 loop_trim2 loop_trim3 short_chain short_vbp short_vbp short_vcas short_vcas short_vlow short_vcasc bias
+vshort short_chain short_ref dc 0 ac 0
+ishort 0 short_chain dc 0 ac 0
+xshort_array vdd short_vbp short_vcas short_vbp short_vcas short_ref stail stail stail stail stail stail stail stail stail stail stail stail stail stail stail stail stail stail stail stail stail stail stail stail stail stail stail stail stail stail stail stail unit_array
+xshort_load stail stail 0 load
+cshort_vbp short_vbp vdd 1p
+cshort_vcas short_vcas vdd 1p
 
 .control
 set failed = 0
@@ -136,8 +150,9 @@ let supply = v(vdd)
 set supply_value = "$&supply"
 
 * CHAIN CURRENT AT CODE 7
-let chain_current = abs(@m.xdut.xarray.xcref.msky130_fd_pr__pfet_01v8[id])
+* Below tap7 the chain is exactly ten load units, as is the probe.
 let sense_resistance = 1/abs(i(vprobe))
+let chain_current = v(xdut.xbias.tap7)/sense_resistance
 let chain_error = 100*(chain_current*sense_resistance/v(vref) - 1)
 let chain_ua = 1e6*chain_current
 echo "chain_current_ua = $&chain_ua"
@@ -171,7 +186,23 @@ if abs(top - 1) > 0.03 | v(outn) > 0.01
 end
 let tail_voltage = v(xdut.tail10)
 echo "code 7 tail10 at $&tail_voltage V, outp at 0.62 V"
-foreach device xarray.xs10 xarray.xc10 xbias.xswitch.xsfeed xbias.xswitch.xcfeed xbias.xswitch.xsref xbias.xswitch.xcref xbias.xswitch.xstail xbias.xswitch.xctail xbias.xswitch.xsup xbias.xswitch.xcup
+let source_margin = v(vdd) - v(xdut.xarray.s10) - abs(@m.xdut.xbias.xreps.msky130_fd_pr__pfet_01v8[vdsat])
+let cascode_margin = v(xdut.xarray.s10) - v(xdut.tail10) - abs(@m.xdut.xbias.xrepc.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_mv = 1000*source_margin
+echo "code 7 margin xarray.xs10 $&margin_mv mV"
+let margin_mv = 1000*cascode_margin
+echo "code 7 margin xarray.xc10 $&margin_mv mV"
+if source_margin < $headroom_value
+  set headroom_value = "$&source_margin"
+  set worst_device = xarray.xs10
+  set worst_case = 7
+end
+if cascode_margin < $headroom_value
+  set headroom_value = "$&cascode_margin"
+  set worst_device = xarray.xc10
+  set worst_case = 7
+end
+foreach device xbias.xswitch.xsfeed xbias.xswitch.xcfeed xbias.xswitch.xsref xbias.xswitch.xcref xbias.xswitch.xstail xbias.xswitch.xctail xbias.xswitch.xsup xbias.xswitch.xcup
   let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
   let margin_mv = 1000*margin
   echo "code 7 margin $device $&margin_mv mV"
@@ -228,7 +259,23 @@ foreach code 0 15
     echo "error: output $&swing of vref with tap 10 on outp at code $code, expected $&expected"
     set failed = 1
   end
-  foreach device xarray.xsref xarray.xcref xbias.xreps xbias.xrepc xbias.xshiftp
+  let source_margin = v(vdd) - v(xdut.xarray.sref) - abs(@m.xdut.xbias.xreps.msky130_fd_pr__pfet_01v8[vdsat])
+  let cascode_margin = v(xdut.xarray.sref) - v(xdut.ref) - abs(@m.xdut.xbias.xrepc.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin_mv = 1000*source_margin
+  echo "code $code margin xarray.xsref $&margin_mv mV"
+  let margin_mv = 1000*cascode_margin
+  echo "code $code margin xarray.xcref $&margin_mv mV"
+  if source_margin < $headroom_value
+    set headroom_value = "$&source_margin"
+    set worst_device = xarray.xsref
+    set worst_case = $code
+  end
+  if cascode_margin < $headroom_value
+    set headroom_value = "$&cascode_margin"
+    set worst_device = xarray.xcref
+    set worst_case = $code
+  end
+  foreach device xbias.xreps xbias.xrepc xbias.xshiftp xbias.xfiltervbp.xfeed xbias.xfiltervbp.xsource xbias.xfiltervcas.xfeed xbias.xfiltervcas.xsource
     let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
     let margin_mv = 1000*margin
     echo "code $code margin $device $&margin_mv mV"
@@ -238,7 +285,7 @@ foreach code 0 15
       set worst_case = $code
     end
   end
-  foreach device xbias.xamp.xb1 xbias.xamp.xb2 xbias.xamp.xt1 xbias.xamp.xt2 xbias.xamp.xp1 xbias.xamp.xp2 xbias.xamp.xo2
+  foreach device xbias.xamp.xb1 xbias.xamp.xb2 xbias.xamp.xtail xbias.xamp.xp1 xbias.xamp.xp2 xbias.xamp.xo2
     let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     let margin_mv = 1000*margin
     echo "code $code margin $device $&margin_mv mV"
@@ -248,7 +295,7 @@ foreach code 0 15
       set worst_case = $code
     end
   end
-  foreach device xbias.xrepn xbias.xshiftn xbias.xamp.xb3 xbias.xamp.xb4 xbias.xamp.xm1 xbias.xamp.xm2 xbias.xamp.xo1
+  foreach device xbias.xrepn xbias.xshiftn xbias.xamp.xb3 xbias.xamp.xb4 xbias.xamp.xm1 xbias.xamp.xm2 xbias.xamp.xo1 xbias.xfiltervbp.xdivide xbias.xfiltervcas.xdivide
     let margin = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
     let margin_mv = 1000*margin
     echo "code $code margin $device $&margin_mv mV"
@@ -264,7 +311,9 @@ echo "least margin at $worst_device, code $worst_case"
 echo "headroom_mv = $&headroom_mv"
 
 * LOOP GAIN AT CODES 0 AND 15
+* copy loop runs as in operation, copy short as during start-up with the filters bypassed.
 set phase_margin_value = 180
+set startup_margin_value = 180
 foreach code 0 15
   if $code = 15
     alter vloop0 dc=$supply_value
@@ -272,43 +321,63 @@ foreach code 0 15
     alter vloop2 dc=$supply_value
     alter vloop3 dc=$supply_value
   end
-  alter vinject acmag=1
-  alter iinject acmag=0
-  ac dec 10 0.1 100meg
-  let voltage_ratio = -v(loop_ref)/v(loop_chain)
-  set voltage_plot = $curplot
-  alter vinject acmag=0
-  alter iinject acmag=1
-  ac dec 10 0.1 100meg
-  let current_ratio = i(vinject)/(1 - i(vinject))
-  let tv = {$voltage_plot}.voltage_ratio
-  let gain = (tv*current_ratio - 1)/(tv + current_ratio + 2)
-  let gain_db = db(gain)
-  let phase = 180/pi*cph(gain)
-  let dc_gain_db = gain_db[0]
-  let dc_phase = phase[0]
-  echo "code $code loop gain at 0.1 Hz $&dc_gain_db dB, phase $&dc_phase deg"
-  let crossover = -1
-  meas ac crossover when gain_db=0 fall=1
-  if crossover < 0
-    echo "error: no unity-gain crossing at code $code"
-    set failed = 1
-    let margin = 0
-  else
-    meas ac crossing_phase find phase at=crossover
-    let margin = 180 + crossing_phase
-  end
-  if dc_gain_db < 40 | abs(dc_phase) > 10
-    echo "error: loop gain at code $code is not a negative feedback of 40 dB or more"
-    set failed = 1
-    let margin = 0
-  end
-  echo "code $code crossover $&crossover Hz, phase margin $&margin deg"
-  if margin < $phase_margin_value
-    set phase_margin_value = "$&margin"
+  foreach started 1 0
+    if $started = 1
+      set copy = loop
+      set voltage_source = vinject
+      set current_source = iinject
+    else
+      set copy = short
+      set voltage_source = vshort
+      set current_source = ishort
+    end
+    alter $voltage_source acmag=1
+    alter $current_source acmag=0
+    ac dec 10 0.1 100meg
+    let voltage_ratio = -{$copy}_ref/{$copy}_chain
+    set voltage_plot = $curplot
+    alter $voltage_source acmag=0
+    alter $current_source acmag=1
+    ac dec 10 0.1 100meg
+    let injected = {$voltage_source}#branch
+    let current_ratio = injected/(1 - injected)
+    alter $current_source acmag=0
+    let tv = {$voltage_plot}.voltage_ratio
+    let gain = (tv*current_ratio - 1)/(tv + current_ratio + 2)
+    let gain_db = db(gain)
+    let phase = 180/pi*cph(gain)
+    let dc_gain_db = gain_db[0]
+    let dc_phase = phase[0]
+    echo "$copy code $code loop gain at 0.1 Hz $&dc_gain_db dB, phase $&dc_phase deg"
+    let crossover = -1
+    meas ac crossover when gain_db=0 fall=1
+    if crossover < 0
+      echo "error: no unity-gain crossing for $copy at code $code"
+      set failed = 1
+      let margin = 0
+    else
+      meas ac crossing_phase find phase at=crossover
+      let margin = 180 + crossing_phase
+    end
+    if dc_gain_db < 40 | abs(dc_phase) > 10
+      echo "error: loop gain for $copy at code $code is not a negative feedback of 40 dB or more"
+      set failed = 1
+      let margin = 0
+    end
+    echo "$copy code $code crossover $&crossover Hz, phase margin $&margin deg"
+    if $started = 1
+      if margin < $phase_margin_value
+        set phase_margin_value = "$&margin"
+      end
+    else
+      if margin < $startup_margin_value
+        set startup_margin_value = "$&margin"
+      end
+    end
   end
 end
 echo "phase_margin_deg = $phase_margin_value"
+echo "startup_phase_margin_deg = $startup_margin_value"
 
 if $failed = 1
   quit 1
