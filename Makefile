@@ -9,7 +9,7 @@ SIMFLAGS ?= -j 1
 COSIM := build/cosim/delay_line.so
 DIN := build/stream/din.txt
 
-.PHONY: all venv test check signoff stream sim plots coefficients gmid stimulus clean
+.PHONY: all venv test check signoff stream sim mismatch plots coefficients gmid stimulus clean
 
 all: $(COSIM) $(DIN)
 
@@ -49,6 +49,18 @@ sim: all
 
 stream:
 	$(MAKE) sim BENCH=stream CORNER=$(CORNER)
+
+# MISMATCH DRAWS
+# Thirty fixed-seed draws of the trim bench at tt, two at a time, written to doc/mismatch.md
+# with failures too. Not part of CI: about 140 CPU-minutes. The sim's own status is ignored,
+# because the record is written whatever the rows say, and the script fails on a draw that
+# ran badly or lies outside -8% to +9% before trim.
+MISMATCH_SIM := signoff sim $(CONFIG) trim --corner tt --samples 30 -j 2
+
+mismatch: all
+	-$(RUN) $(MISMATCH_SIM) --out build/signoff/mismatch
+	$(RUN) $(PY) -m ourson.mismatch build/signoff/mismatch/spec/trim --samples 30 \
+		--command "$(MISMATCH_SIM)" --out doc/mismatch.md
 
 # GENERATED DATA
 # Each writes a committed file that says it is generated.
