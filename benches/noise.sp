@@ -226,7 +226,8 @@ end
 * FILTER LEAKAGE
 * The tap units' gate line vbp_taps reaches vbp only through the filter, so any
 * leakage onto it shifts full scale by the units' gm/ID times its drop. xreps
-* is a unit copy on vbp at the unit current.
+* is a unit copy on vbp at the unit current. A drop on vcas_taps counts about
+* 20 times less and is left out.
 let unit_gm_id = @m.xdut.xbias.xreps.msky130_fd_pr__pfet_01v8[gm] / @m.xdut.xbias.xreps.msky130_fd_pr__pfet_01v8[id]
 let leakage_shift_pct = 100 * unit_gm_id * (v(xdut.vbp) - v(xdut.vbp_taps))
 echo "unit_gm_id = $&unit_gm_id"
