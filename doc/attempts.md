@@ -17,6 +17,38 @@ of settle_us). A third change, a Miller capacitor cut from 9.8 to 7.9 pF,
 settled in 1.62 us at ss_cold in a scratch copy but left 63.7 degrees of phase
 margin, so it was not taken.
 
+## noise_fullscale (project row, 94 dB at every corner)
+
+| Attempt | Change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| first cut | no filter (design review, every tap on outp) | 64.9 | | |
+| 1 | vbp to the tap units through a replica-biased pseudo-resistor, vcas and the switch rails unfiltered | 82.5 | | |
+| 2 | as 1, vcas filtered the same way | 88.4 | | |
+| 3 | as 2, switch rails on the filtered lines, 5 pF on vcas_taps, op-amp with one tail | 98.0 | 97.9 | 97.3 |
+
+Met at every corner after attempt 3 (`signoff sim signoff/ourson_taps.toml noise
+--corner C -j 1`, fullscale_below_fs_db in dB). At ff_hot and 1.71 V
+(`--at vdd=1.71`) it reads 94.9 dB, where switch_bias's own devices give 7.0 of
+the 7.65 uV.
+
+## startup, during the op-amp rework (limit 2 us)
+
+| Attempt | Change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 1 | common tail of 2.4 uA, no degeneration, Cc 12 pF, filters and bypass in place | 1.50 | 6.72 | 2.25 |
+| 2 | 6 uA tail with 40 kOhm source resistors, Cc 14 pF, xcd 7 pF | 1.88 | 2.28 | 2.10 |
+| 3 | as 2, xcd 14 pF | 2.22 | 4.69 | 2.45 |
+| 4 | as 2, 600 Ohm nmos bypass | 1.77 | 2.19 | 2.02 |
+| 5 | as 4, Cc 10 pF, xcd 5 pF | 1.46 | 1.22 | 1.81 |
+| 6 | as 5, xcd 7.5 pF | 1.54 | 1.53 | 1.87 |
+| 7 | as 4, Cc 8 pF, xcd 4 pF | 1.21 | 0.96 | 1.69 |
+| 8 | as 7, output stage 45 uA, so the start-up copy keeps 60 deg of phase margin | 1.26 | 0.92 | 1.62 |
+| 9 | as 8, hold on 1.3 pF and 90 nA, so every bypass opens within the run and on a settled line | 1.28 | 0.92 | 1.63 |
+
+Met at every corner from attempt 5 (`signoff sim signoff/ourson_taps.toml
+startup --corner C -j 1`, settle_us in us). Attempt 7 left the start-up loop
+copy 56.5 deg of phase margin at ff_hot, so attempt 8 raised the output stage.
+
 ## headroom (project row, 50 mV)
 
 | Attempt | Change | tt | ss_cold | ff_hot |

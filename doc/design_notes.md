@@ -56,6 +56,86 @@ point without an error, and the run still printed a chain error of 0.4%. The
 loop and startup decks now check their operating point and exit non-zero when
 it is wrong.
 
+### Bias noise at the full-scale code
+The loop's own noise (op-amp, reference stack, chain and vref) moves every unit
+together. It cancels at the balanced mid-scale code of the noise row, but with
+every tap on outp it gave 242 uV rms in band at tt, 65 dB below full scale. The
+tap units now take vbp through a filter of their own (`gate_filter`), a
+pseudo-resistor into the 36 pF of their gate line, while the reference stack
+keeps the op-amp's vbp. The filter's own kT/C noise sets its corner: the tap
+gate line moves the differential output by 3.1 V/V, so the corner must stay
+below about 0.5 Hz at 85 C, well under the 2 Hz first planned. We measure 0.3 to
+0.5 Hz over the corners.
+
+### vcas carries the loop's noise too
+With vbp filtered alone the full-scale code still gave 31.6 uV at tt. The unit
+source device sits only 70 to 80 mV above Vdsat, so its gds is high and the
+output moves 0.16 V/V with the cascode gate, and vcas is derived from vbp. vcas
+is filtered the same way. The cascode gates bootstrap their source, so the
+line shows only 1.5 pF, and 5 pF of pmos capacitance to vdd was added on
+vcas_taps. 10 pF slowed start-up at tt by about 0.6 us, because vcas is driven
+through 42 kOhm and the bypass holds the capacitor on it during start-up.
+
+### The switch rails carried the op-amp's noise into the tails
+With both lines filtered, 16.1 uV remained at tt, 13.1 uV of it from
+switch_bias and 7.9 uV from the op-amp. The tails move the unit current through
+the stack's output conductance (0.027 V/V from vlow to the output at full
+scale), and switch_bias took its unit copies from the unfiltered vbp and vcas.
+switch_bias now hangs on the filtered lines. 5.3 uV remains at tt, of which
+switch_bias's own devices (mostly the flicker noise of its nbias diode) give
+4.1 uV at tt and 7.0 uV at ff_hot and 1.71 V.
+
+### A plain off device spans decades over temperature
+An lvt pmos with its gate on its source conducts 3e-16 S at ss and -40 C and
+3e-9 S at ff and 85 C. At -40 C the tap gate line would then hold its voltage
+for hours and would not follow the unit's Vsg as the temperature drifts. The chain's gate is now held a weak-inversion Vgs above the
+line by a replica fed with about 5 nA, so the chain conducts that current times
+its size ratio over kT/q, and the corner moves by less than 2 over the corners.
+
+### Junction leakage at 85 C
+A minimal junction reversed by 0.8 V leaks 0.3 pA at 85 C in the kit's models,
+which is 14 mV across a 47 GOhm filter. Every junction on a filtered line sits
+in a well tied to its line: the nmos chain, replica and bypass in an isolated
+p-well (deep n-well) and the pmos bypass in an n-well. The noise deck prints
+the shift, 2e-5% at most. ngspice's gmin across a junction to vss would have
+shown the same artefact. The zero-bias junctions of the chain's inner nodes
+still conduct to the well at 85 C, and a chain of 30 devices had 2.5 times its
+tt conductance at ff_hot, so the chain has 6 devices.
+
+### Kit models at W 0.42 and L 20
+nfet_01v8 and pfet_01v8 of W 0.42 and L 20 stop ngspice at ss with a negative
+Pclm. The filter's long devices use W 0.5.
+
+### The feed of the replica settled in hundreds of microseconds
+A first feed was 24 long pmos in series on vbp. Its distributed RC kept the
+replica's gate moving for about 200 us, so the chain drifted after the bypass
+opened. A single long device with a 30:1 nmos mirror gives the 5 nA, and the
+gate is pulled up while kick is high and settles onto the replica within
+about 10 us.
+
+### Bypass with no drive early in the ramp
+Early in the supply ramp vbp sits near vdd, so the nmos bypass had 0.35 V of
+gate drive at ss_cold and the tap gate line lagged vbp by 0.17 V. A pmos in a
+well on the line, gated by kick, carries the bypass until the bias runs. A
+2 kOhm nmos still let the tap line lag vbp by 7 mV after the ramp, so it is now
+600 Ohm.
+
+### The bypass closed on an unsettled line
+With hold falling at 116 mV/us, the bypass turned off at tt while the tap line
+still stood 0.8 mV above vbp, and the filter held a step of -0.43% of full scale
+for seconds. hold now falls at 40 to 80 mV/us, the bypasses open 11 to 30 us
+after t0, and the step is 0.004% at every corner. The start-up bench prints it.
+
+### Op-amp offset and slew rate
+Without the split-tail degeneration, a common-tail pair of gm/ID 12 left the
+loop slew-limited on the supply ramp (0.04 V/us at ss_cold) and start-up took
+6.7 us at ss_cold. Source resistors of 40 kOhm on the common tail keep the tail's
+mismatch and noise common mode while gm stays near 15 uS at 6 uA. The mirror's
+offset still counts 2.8 times at the input, so it is W 16 L 16. The hand
+estimate is 1.3 mV sigma at the input, 0.2% of full scale. With the output
+stage at 45 uA the output pole sits near 2 MHz with the tap gates on vbp, and
+an 8 pF Miller capacitor puts the crossover at 0.6 to 0.8 MHz.
+
 ## Tap and switch rails
 
 ### Switch gates crossed high
