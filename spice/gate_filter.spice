@@ -3,7 +3,7 @@
 
 * FEED
 * A long unit-like device on vbp gives about 150 nA, which the mirrors divide by 30.
-xfeed feed vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 m=1 mult=1  ; W 0.5, W 0.42 at L 20 has no valid ss model
+xfeed feed vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 m=1 mult=1  ; a fifth of a unit's W/L
 xsink feed feed vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=30 mult=30
 xdivide mirror feed vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; 5 nA, weak inversion
 xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1

@@ -102,10 +102,6 @@ shown the same artefact. The zero-bias junctions of the chain's inner nodes
 still conduct to the well at 85 C, and a chain of 30 devices had 2.5 times its
 tt conductance at ff_hot, so the chain has 6 devices.
 
-### Kit models at W 0.42 and L 20
-nfet_01v8 and pfet_01v8 of W 0.42 and L 20 stop ngspice at ss with a negative
-Pclm. The filter's long devices use W 0.5.
-
 ### The feed of the replica settled in hundreds of microseconds
 A first feed was 24 long pmos in series on vbp. Its distributed RC kept the
 replica's gate moving for about 200 us, so the chain drifted after the bypass
