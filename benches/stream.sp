@@ -63,6 +63,7 @@ cnextn outn 0 2p
 * to 1e-4 % of full scale on a 1.5 us check.
 .options klu
 .save v(outp) v(outn) v(vdd) i(vsupply) v(line_clk) v(d0)
+.save @r.xdut.rfeedarray[i] @r.xdut.rfeedbias[i] @r.xdut.rfeedtaps[i] @r.xdut.rfeedclock[i]
 
 .control
 * 132 periods: reset, 128 bits and the hold of the last one
@@ -73,6 +74,10 @@ wrdata vdd.txt v(vdd)
 wrdata supply.txt i(vsupply)
 wrdata clk.txt v(line_clk)
 wrdata d0.txt v(d0)
+wrdata feed_array.txt @r.xdut.rfeedarray[i]
+wrdata feed_bias.txt @r.xdut.rfeedbias[i]
+wrdata feed_taps.txt @r.xdut.rfeedtaps[i]
+wrdata feed_clock.txt @r.xdut.rfeedclock[i]
 .endc
 
 .end

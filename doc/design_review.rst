@@ -4,8 +4,10 @@ Design review
 The plan was broken by reviewers who saw only the requirements and the plan.
 Each finding below came with a failing case worked by hand, and the plan was
 fixed before any circuit was drawn. A second reading of the plan later added
-R11. The last column names the bench, test or row that covers the finding,
-or the later work that will.
+R11. R12 to R15 came from a review of the first cut, its netlists, waveforms
+and sign-off run, with two short runs at tt worked by the reviewer. The last
+column names the bench, test or row that covers the finding, or the later
+work that will.
 
 .. list-table::
    :header-rows: 1
@@ -125,6 +127,61 @@ or the later work that will.
      - ``stream`` bench figure hold_margin_ns (project row
        ``latch_hold``); the flow's hold constraint on the delay line comes
        with the flow (pending).
+   * - R12
+     - Every falling switch gate dumped its charge into vlow, and the tails of
+       the conducting switches followed vlow, so the gain depended on how many
+       units had toggled. A deck toggling 218 units in opposition at a fixed
+       ideal output moved the output by 1.53 mV at tt, with vlow 58 mV high at
+       the sample instant. On a -3 dBFS tone that is a third harmonic near
+       -55 dBc, and the 1% stream row could not see it. The fit row's miss
+       had the same cause.
+     - serious
+     - Every tap drives both switch gates into vlow for a short merge pulse
+       after each falling clock edge, so each tap dumps the same charge on
+       every clock whatever its data. The vlow regulator is faster and
+       carries a standing current, and vcasc has a follower, so both rails
+       are settled at the sample instant.
+     - ``toggle`` bench (project row ``toggle``, at most 10 uV at every
+       corner); ``rails`` bench (project row ``rail_stability``, the vlow
+       regulator's phase margin); ``stream`` bench prints residual_pct;
+       ``fit`` row.
+   * - R13
+     - The loop's own noise moved every unit together. It cancelled at the
+       mid-scale code of the noise row, but with every tap on outp it was
+       242 uV rms in band, 65 dB below full scale.
+     - serious
+     - The tap units and the switch rails take vbp and vcas through
+       replica-biased pseudo-resistor filters with corners of 0.3 to 0.5 Hz,
+       shorted by a bypass until the bias has settled. The op-amp lost its
+       split tails.
+     - ``noise`` bench at the full-scale code (project row
+       ``noise_fullscale``, at least 94 dB at every corner), with the load
+       resistors checked against 4kT/R; leakage shift across the filter
+       (project row ``filter_leakage``); the step left when the bypass opens
+       (project row ``bypass_step``); ``startup`` and ``stability`` rows with
+       the filters in place.
+   * - R14
+     - Six draws gave an untrimmed full scale of 0.556 to 0.626 V, most of it
+       op-amp offset from the degenerated split tails, and one draw already
+       needed code 13 of 15.
+     - serious
+     - One op-amp tail with source resistors, and a larger input pair and
+       mirror.
+     - ``make mismatch``: thirty fixed-seed draws at tt, each within -8% and
+       +9% of 0.6 V before trim, recorded in ``doc/mismatch.md``.
+   * - R15
+     - A trim run took 283 to 327 s of CPU, and with the extracted array,
+       the model, the logic and the flow the whole run came to about 280
+       CPU-minutes, past 120 minutes on a 2-core machine.
+     - serious
+     - The trim bench parses its deck once and sets the corner by alter, its
+       impulse record holds only the clocks that the fit needs, and its DC
+       points skip the plain Newton step that never converges on a flipped
+       latch. The whole circuit simulates the array's own extraction with
+       each group's parallel units merged, because the flat extraction took
+       a trim run to 627 to 761 s.
+     - The README's table of CPU time for every bench, taken from the
+       sign-off run that made its figures.
 
 Not reached by the reviewers: the op-amp's phase margin with the gate line as
 its load, the vcas bias, latch metastability at reset release, the extraction

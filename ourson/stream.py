@@ -13,6 +13,7 @@ PERIOD_S = 1 / CLOCK_HZ
 RESET_RELEASE_PERIODS = 2      # rst_n rises on a falling edge of clk_in
 FIRST_SAMPLE_PERIODS = 4       # bit n is read just before falling edge 4 + n
 SAMPLE_LEAD_S = 0.5e-9
+FEEDS = ("array", "bias", "taps", "clock")     # top-level supply feeds, one a block group
 STIMULUS = Path(__file__).resolve().parent.parent / "tests" / "cases" / "stream_stimulus.txt"
 
 
@@ -62,18 +63,39 @@ def sample(times, values, at):
     return np.interp(at, times, values)
 
 
+def window_mean(times, values, start, stop):
+    """Time average of a record between start and stop."""
+    times = np.asarray(times, dtype=float)
+    window = (times >= start) & (times <= stop)
+    if window.sum() < 2:
+        raise ValueError("averaging window holds fewer than two points")
+    values = np.asarray(values, dtype=float)[window]
+    return float(np.trapezoid(values, times[window]) / (times[window][-1] - times[window][0]))
+
+
 def average_power_w(times, volts, amps, start, stop):
     """Mean of the power delivered by a supply source between start and stop.
 
     ngspice counts a source's current into its positive node, so a supply that
     delivers power reads negative current.
     """
-    times = np.asarray(times, dtype=float)
-    window = (times >= start) & (times <= stop)
-    if window.sum() < 2:
-        raise ValueError("power window holds fewer than two points")
-    power = -np.asarray(volts, dtype=float)[window] * np.asarray(amps, dtype=float)[window]
-    return float(np.trapezoid(power, times[window]) / (times[window][-1] - times[window][0]))
+    return window_mean(times, -np.asarray(volts, dtype=float) * np.asarray(amps, dtype=float), start, stop)
+
+
+def block_currents_a(folder, supply_a, start, stop, tolerance=0.01):
+    """Mean current of each block's supply feed, which must add up to the supply's own.
+
+    A block fed straight from the pin, or a feed read with the wrong sign,
+    leaves the sum short of the supply current and is refused.
+    """
+    currents = {}
+    for block in FEEDS:
+        times, amps = fir.load_samples(Path(folder) / f"feed_{block}.txt")
+        currents[block] = window_mean(times, amps, start, stop)
+    total = sum(currents.values())
+    if not abs(total - supply_a) <= tolerance * abs(supply_a):
+        raise ValueError(f"block feeds carry {1e6 * total:.2f} uA, the supply {1e6 * supply_a:.2f} uA")
+    return currents
 
 
 def crossings(times, values, level, rising=None):
@@ -122,7 +144,9 @@ def report(folder, bits=None, weights=None):
     time_i, supply = fir.load_samples(folder / "supply.txt")
     if time_v.size != time_i.size or np.any(time_v != time_i):
         raise ValueError("supply voltage and current are on different time points")
-    power = average_power_w(time_v, vdd, supply, RESET_RELEASE_PERIODS * PERIOD_S, stop_time(bits.size))
+    start, stop = RESET_RELEASE_PERIODS * PERIOD_S, stop_time(bits.size)
+    power = average_power_w(time_v, vdd, supply, start, stop)
+    feeds = block_currents_a(folder, -window_mean(time_i, supply, start, stop), start, stop)
 
     time_c, clock = fir.load_samples(folder / "clk.txt")
     time_d, data = fir.load_samples(folder / "d0.txt")
@@ -134,6 +158,7 @@ def report(folder, bits=None, weights=None):
         "residual_pct": residual,
         "power_mw": 1e3 * power,
         "hold_margin_ns": 1e9 * margin,
+        **{f"current_{block}_ua": 1e6 * amps for block, amps in feeds.items()},
     }
 
 

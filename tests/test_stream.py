@@ -25,7 +25,10 @@ def steps(edges, levels, stop):
     return np.array(times), np.array(values)
 
 
-def run_folder(folder, bits, weights, gain=1.0, skew=0, current=100e-6, swap=False):
+SHARES = {"array": 0.8, "bias": 0.12, "taps": 0.06, "clock": 0.02}
+
+
+def run_folder(folder, bits, weights, gain=1.0, skew=0, current=100e-6, swap=False, shares=SHARES):
     period = stream.PERIOD_S
     stop = stream.stop_time(bits.size) + period / 4
     ideal = gain * fir.ideal_output(bits, weights)
@@ -40,6 +43,8 @@ def run_folder(folder, bits, weights, gain=1.0, skew=0, current=100e-6, swap=Fal
     write(folder / "outn.txt", times, outn)
     write(folder / "vdd.txt", times, np.full(times.size, 1.8))
     write(folder / "supply.txt", times, np.full(times.size, -current))
+    for block, share in shares.items():
+        write(folder / f"feed_{block}.txt", times, np.full(times.size, share * current))
     rising = (np.arange(int(stop / period)) + 0.5) * period
     clock_edges = np.sort(np.concatenate([rising, rising + period / 2]))
     clock_edges = clock_edges[clock_edges < stop - 1e-9]
@@ -169,3 +174,29 @@ def test_garbled_stimulus_fails(tmp_path):
 def test_residual_of_a_pure_gain_error_is_zero(tmp_path, bits):
     run_folder(tmp_path, bits, coefficients.load(), gain=1.0147)
     assert stream.report(tmp_path)["residual_pct"] < 1e-6
+
+
+def test_block_currents_known_answer(tmp_path, bits):
+    run_folder(tmp_path, bits, coefficients.load(), current=250e-6)
+    figures = stream.report(tmp_path)
+    for block, share in SHARES.items():
+        assert figures[f"current_{block}_ua"] == pytest.approx(250 * share, rel=1e-9)
+
+
+def test_block_feed_missing_from_the_sum_fails(tmp_path, bits):
+    run_folder(tmp_path, bits, coefficients.load(), shares={**SHARES, "bias": 0.0})
+    with pytest.raises(ValueError, match="block feeds"):
+        stream.report(tmp_path)
+
+
+def test_block_feed_of_wrong_sign_fails(tmp_path, bits):
+    run_folder(tmp_path, bits, coefficients.load(), shares={**SHARES, "taps": -0.06})
+    with pytest.raises(ValueError, match="block feeds"):
+        stream.report(tmp_path)
+
+
+def test_block_feed_record_missing_fails(tmp_path, bits):
+    run_folder(tmp_path, bits, coefficients.load())
+    (tmp_path / "feed_clock.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        stream.report(tmp_path)
