@@ -11,7 +11,7 @@ DIN := build/stream/din.txt
 GDS := build/gds/unit_array.gds
 EXTRACTED := build/extracted/unit_array_merged.spice
 
-.PHONY: all venv test check signoff stream sim plots coefficients gmid stimulus gds placement crossings clean
+.PHONY: all venv test check signoff stream sim mismatch plots coefficients gmid stimulus gds placement crossings clean
 
 all: $(COSIM) $(DIN) $(GDS) $(EXTRACTED)
 
@@ -77,6 +77,18 @@ crossings: all
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/ourson_taps
 	$(RUN) signoff sim crossings/unit_array.toml array --corner $(CROSSINGS) -j $(JOBS) \
 		--out build/crossings/unit_array
+
+# MISMATCH DRAWS
+# Thirty fixed-seed draws of the trim bench at tt, two at a time, written to doc/mismatch.md
+# with failures too. Not part of CI: about 140 CPU-minutes. The sim's own status is ignored,
+# because the record is written whatever the rows say, and the script fails on a draw that
+# ran badly or lies outside -8% to +9% before trim.
+MISMATCH_SIM := signoff sim $(CONFIG) trim --corner tt --samples 30 -j 2
+
+mismatch: all
+	-$(RUN) $(MISMATCH_SIM) --out build/signoff/mismatch
+	$(RUN) $(PY) -m ourson.mismatch build/signoff/mismatch/spec/trim --samples 30 \
+		--command "$(MISMATCH_SIM)" --out doc/mismatch.md
 
 # GENERATED DATA
 # Each writes a committed file that says it is generated.
