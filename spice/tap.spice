@@ -1,5 +1,5 @@
 * Tap: retiming latch, merging driver, lvt switch pair and cascode pair
-.subckt tap d clk clkb vlow vcasc tail outp outn vdd vss units=1
+.subckt tap d clk clkb hold vlow vcasc tail outp outn vdd vss units=1
 
 * INPUT BUFFER
 xnin1 dn d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, buffers the 1 kOhm input
@@ -17,25 +17,6 @@ xnkeepq q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 p
 xpkeepq q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; L 0.5 keeps the keeper weaker than the pass gates
 xnkeepqb qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; L 0.5 keeps the keeper weaker than the pass gates
 xpkeepqb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; L 0.5 keeps the keeper weaker than the pass gates
-
-* MERGE PULSE
-* hold is low for about 10 ns after every falling clock edge, and both switches are on meanwhile.
-* Each tap therefore drops exactly one switch gate into vlow on every clock, whether its bit
-* changed or not, so the charge in vlow, the rails' ripple and the state of the tail and
-* both cascode sources at the end of the pulse are the same on every clock. A separate dummy
-* gate would have to match the switch gate's charge within 1%, and this uses the switch itself.
-xpslow slow clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, resets slow while clk is high
-xnslow slow clkb starve vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, small clock load
-xnstarve starve vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; long channel at full gate drive sets the discharge, 9 to 11 ns over the corners
-xcslow vss slow vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; about 0.13 pF, sets the pulse length with xnstarve
-xnlate late slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, squares up the slow ramp
-xplate late slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice the nmos for equal edges
-xnearly early late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum
-xpearly early late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice the nmos for equal edges
-xnhold1 hold clkb holdstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; nand of clkb and early, twice minimum for two in series
-xnhold2 holdstack early vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice minimum for two in series
-xphold1 hold clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as the nmos, two in parallel
-xphold2 hold early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as the nmos, two in parallel
 
 * SELECT
 * selp is high when q is high or hold is low, and seln likewise with qb. Each switch gate has
