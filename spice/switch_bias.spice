@@ -17,7 +17,7 @@ xcup vlow vcas sup vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4
 * cascode source and sits above vss, because it must clear the output. Both are unit
 * currents through res_high_po, so each drop holds over process and temperature.
 xrlevel vdd level vss sky130_fd_pr__res_high_po_0p69 l=585 mult=1 m=1  ; 276 kOhm, 0.59 V at 4 unit currents
-xnlevel level nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=3 mult=3  ; gm/ID 20 at L 2, table nfet_01v8, 3 units plus the switch replica
+xnlevel level nbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=6 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=3 mult=3  ; 3 units plus the switch replica, weak inversion, W 9 L 6 against flicker noise as all nbias sinks
 xrtarget target vss vss sky130_fd_pr__res_high_po_0p69 l=597 mult=1 m=1  ; 282 kOhm, 0.87 V at 6 unit currents, output 0.62 V plus 0.25 V for the cascode
 
 * REPLICAS
@@ -26,9 +26,9 @@ xswitch replica replica level level sky130_fd_pr__pfet_01v8_lvt w=0.46 l=0.5 nf=
 xcascode cascref cascref target level sky130_fd_pr__pfet_01v8_lvt w=0.85 l=1 nf=1 ad=0.25 as=0.25 pd=2.28 ps=2.28 m=1 mult=1  ; tap cascode unit, gm/ID 10 at L 1, table pfet_01v8_lvt
 
 * NMOS SINKS
-xnref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1 mult=1  ; gm/ID 20 at L 2, table nfet_01v8, low Vdsat so vcasc can sit near ground
-xnswitch replica nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1 mult=1  ; gm/ID 20 at L 2, table nfet_01v8
-xncascode cascref nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2  ; gm/ID 20 at L 2, table nfet_01v8
+xnref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=12 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 m=1 mult=1  ; weak inversion, low Vdsat so vcasc can sit near ground, large because its flicker noise reaches every sink
+xnswitch replica nbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=6 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=1 mult=1
+xncascode cascref nbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=6 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=2 mult=2
 
 * VCASC FOLLOWER
 * The cascode gates take a kick from their sources on every clock, and the 282 kOhm replica
@@ -63,7 +63,7 @@ xshunt vlow plus vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48
 * conducts while vbp comes up. It also holds replica and cascref, whose capacitors would
 * otherwise ride up with the supply, and the rails then rise with them.
 xstartp start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1  ; weak pull-up, 0.5 uA at tt
-xstartn start nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4  ; 4 units beat the pull-up at every corner
+xstartn start nbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=6 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=4 mult=4  ; 4 units beat the pull-up at every corner
 xpulllow vlow start vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1 mult=1  ; overpowers the pull-up while vbp is held low
 xpullcasc cascref start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; turns the follower down
 xpullvcasc vcasc start vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 mult=1  ; overpowers the follower at the diode voltage of cgate
