@@ -98,14 +98,32 @@ foreach load 0 8u
   let gain_db = db(gain)
   let phase = 180/pi*cph(gain)
   let dc_gain_db = gain_db[0]
-  let dc_phase = phase[0]
   let crossover = -1
+  let below_gain_db = 0
+  let below_phase = 0
+  let below = 0
   meas ac crossover when gain_db=0 fall=1
   if crossover < 0
     echo "rails: no unity-gain crossing at load $load"
     let margin = 0
   else
     meas ac crossing_phase find phase at=crossover
+    let below = crossover/100
+    meas ac below_gain_db find gain_db at=below
+    meas ac below_phase find phase at=below
+    * cph unwraps from the sweep's first point, so both phases are brought into -180 to 180.
+    while crossing_phase > 180
+      let crossing_phase = crossing_phase - 360
+    end
+    while crossing_phase <= -180
+      let crossing_phase = crossing_phase + 360
+    end
+    while below_phase > 180
+      let below_phase = below_phase - 360
+    end
+    while below_phase <= -180
+      let below_phase = below_phase + 360
+    end
     let margin = 180 + crossing_phase
   end
 
@@ -117,11 +135,13 @@ foreach load 0 8u
     echo "rails: operating point off at load $load (offset $offset_value mV, opened loop moved vlow by $moved_value mV)"
     let margin = 0
   end
-  if dc_gain_db < 20 | abs(dc_phase) > 10
+  * The gate-line filters give the loop gain slow terms below about 10 kHz, so the sign is
+  * read a hundredth of the crossover, where one pole may already have turned the phase.
+  if below_gain_db < 20 | below_phase < -135 | below_phase > 45
     echo "rails: loop gain at load $load is not a negative feedback of 20 dB or more"
     let margin = 0
   end
-  echo "load $load: loop gain $&dc_gain_db dB at 1 kHz, crossover $&crossover Hz, phase margin $&margin deg"
+  echo "load $load: loop gain $&dc_gain_db dB at 1 kHz, $&below_gain_db dB at $&below Hz with $&below_phase deg, crossover $&crossover Hz, phase margin $&margin deg"
   if margin < $phase_margin_value
     set phase_margin_value = "$&margin"
   end
