@@ -52,24 +52,29 @@ def stream_error(measured, ideal, full_scale=FULL_SCALE_V):
     return float(error.max()), float(error[0])
 
 
+def gain_and_offset(measured, ideal):
+    """Least-squares gain and offset of measured against ideal."""
+    measured = finite_vector(measured, "measured")
+    ideal = finite_vector(ideal, "ideal")
+    if measured.size != ideal.size:
+        raise ValueError(f"{measured.size} measured samples against {ideal.size} ideal ones")
+    if np.ptp(ideal) == 0:
+        raise ValueError("the ideal output is constant, so gain and offset cannot be told apart")
+    basis = np.column_stack([ideal, np.ones_like(ideal)])
+    gain, offset = np.linalg.lstsq(basis, measured, rcond=None)[0]
+    return float(gain), float(offset)
+
+
 def residual_pct(measured, ideal, full_scale=FULL_SCALE_V):
     """Rms of what is left after a least-squares gain and offset, in % of full scale.
 
     A constant gain or offset is trimmed or ignored downstream, so what is
     left is the part of the error that moves with the signal's history.
     """
-    measured = finite_vector(measured, "measured")
-    ideal = finite_vector(ideal, "ideal")
-    if measured.size != ideal.size:
-        raise ValueError(f"{measured.size} measured samples against {ideal.size} ideal ones")
     if not full_scale > 0:
         raise ValueError("full scale must be positive")
-    if np.ptp(ideal) == 0:
-        raise ValueError("the ideal output is constant, so gain and offset cannot be told apart")
-
-    basis = np.column_stack([ideal, np.ones_like(ideal)])
-    solution = np.linalg.lstsq(basis, measured, rcond=None)[0]
-    residual = measured - basis @ solution
+    gain, offset = gain_and_offset(measured, ideal)
+    residual = np.asarray(measured, dtype=float) - gain * np.asarray(ideal, dtype=float) - offset
     return float(100 * np.sqrt(np.mean(residual ** 2)) / full_scale)
 
 

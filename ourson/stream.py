@@ -64,13 +64,28 @@ def sample(times, values, at):
 
 
 def window_mean(times, values, start, stop):
-    """Time average of a record between start and stop."""
+    """Time average of a piecewise-linear record between start and stop."""
     times = np.asarray(times, dtype=float)
-    window = (times >= start) & (times <= stop)
-    if window.sum() < 2:
-        raise ValueError("averaging window holds fewer than two points")
-    values = np.asarray(values, dtype=float)[window]
-    return float(np.trapezoid(values, times[window]) / (times[window][-1] - times[window][0]))
+    values = np.asarray(values, dtype=float)
+    if not stop > start:
+        raise ValueError("averaging window is empty")
+    if times.size < 2 or start < times[0] or stop > times[-1]:
+        raise ValueError("averaging window lies outside the record")
+    inside = (times > start) & (times < stop)
+    window_times = np.concatenate([[start], times[inside], [stop]])
+    window_values = np.concatenate([[np.interp(start, times, values)], values[inside],
+                                    [np.interp(stop, times, values)]])
+    return float(np.trapezoid(window_values, window_times) / (stop - start))
+
+
+def clock_means(times, values, count):
+    """Mean of a record over each clock period that ends at a sample's falling edge.
+
+    The merge pulse pulls the output toward zero at the start of every period,
+    so these means, and not the samples, carry the in-band gain.
+    """
+    ends = sample_times(count) + SAMPLE_LEAD_S
+    return np.array([window_mean(times, values, end - PERIOD_S, end) for end in ends])
 
 
 def average_power_w(times, volts, amps, start, stop):
@@ -139,6 +154,9 @@ def report(folder, bits=None, weights=None):
     ideal = fir.ideal_output(bits, weights)
     error, first = fir.stream_error(measured, ideal)
     residual = fir.residual_pct(measured, ideal)
+    sample_gain, _ = fir.gain_and_offset(measured, ideal)
+    means = clock_means(time_p, outp, bits.size) - clock_means(time_n, outn, bits.size)
+    mean_gain, _ = fir.gain_and_offset(means, ideal)
 
     time_v, vdd = fir.load_samples(folder / "vdd.txt")
     time_i, supply = fir.load_samples(folder / "supply.txt")
@@ -156,6 +174,8 @@ def report(folder, bits=None, weights=None):
         "error_pct": error,
         "first_error_pct": first,
         "residual_pct": residual,
+        "sample_gain": sample_gain,
+        "mean_gain": mean_gain,
         "power_mw": 1e3 * power,
         "hold_margin_ns": 1e9 * margin,
         **{f"current_{block}_ua": 1e6 * amps for block, amps in feeds.items()},

@@ -154,3 +154,21 @@ def test_residual_refuses_bad_input(stream):
         fir.residual_pct(np.r_[ideal[:-1], np.nan], ideal)
     with pytest.raises(ValueError):
         fir.residual_pct(ideal, np.full(ideal.size, 0.3))
+
+
+# GAIN AND OFFSET
+
+def test_gain_and_offset_known_answer(stream):
+    _, ideal = stream
+    assert fir.gain_and_offset(1.02 * ideal + 0.004, ideal) == pytest.approx((1.02, 0.004), rel=1e-9)
+    assert fir.gain_and_offset(-0.5 * ideal - 0.004, ideal) == pytest.approx((-0.5, -0.004), rel=1e-9)
+
+
+def test_gain_and_offset_refuses_bad_input(stream):
+    _, ideal = stream
+    with pytest.raises(ValueError):
+        fir.gain_and_offset(ideal[:-1], ideal)
+    with pytest.raises(ValueError):
+        fir.gain_and_offset(np.r_[ideal[:-1], np.inf], ideal)
+    with pytest.raises(ValueError):
+        fir.gain_and_offset(ideal, np.zeros(ideal.size))

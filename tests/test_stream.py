@@ -200,3 +200,40 @@ def test_block_feed_record_missing_fails(tmp_path, bits):
     (tmp_path / "feed_clock.txt").unlink()
     with pytest.raises(FileNotFoundError):
         stream.report(tmp_path)
+
+
+def merged_record(levels, fraction):
+    """Held levels, one a clock period ending at each sample's falling edge, each
+    pulled to zero for the first fraction of its period."""
+    period = stream.PERIOD_S
+    ends = stream.sample_times(levels.size) + stream.SAMPLE_LEAD_S
+    edges, steps_to = [], [0.0]
+    for end, level in zip(ends, levels):
+        edges += [end - period, end - period + fraction * period]
+        steps_to += [0.0, level]
+    return steps(np.array(edges), np.array(steps_to), ends[-1] + period / 4)
+
+
+def test_clock_means_known_answer():
+    levels = np.array([0.5, -0.3, 0.2, 0.6, -0.6, 0.1])
+    for fraction in (0.05, 0.1):
+        times, values = merged_record(levels, fraction)
+        means = stream.clock_means(times, values, levels.size)
+        assert means == pytest.approx((1 - fraction) * levels, abs=1e-4)
+        gain, offset = fir.gain_and_offset(means, levels)
+        assert gain == pytest.approx(1 - fraction, abs=1e-3)
+        assert offset == pytest.approx(0, abs=1e-4)
+
+
+def test_clock_means_of_a_short_record_fail():
+    levels = np.array([0.5, -0.3, 0.2])
+    times, values = merged_record(levels, 0.1)
+    with pytest.raises(ValueError):
+        stream.clock_means(times, values, levels.size + 2)
+
+
+def test_mean_gain_of_an_exact_stream_is_one(tmp_path, bits):
+    run_folder(tmp_path, bits, coefficients.load(), gain=0.98)
+    figures = stream.report(tmp_path)
+    assert figures["sample_gain"] == pytest.approx(0.98, abs=1e-6)
+    assert figures["mean_gain"] == pytest.approx(0.98, abs=1e-3)
