@@ -145,5 +145,5 @@ xfiltervcas vdd vss vbp vcas vcas_taps hold kick_b gate_filter
 xcapvcas vdd vcas_taps vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6  ; about 5 pF, the cascode gates give only 1.5 pF
 
 * SWITCH RAILS
-xswitch vdd vss vbp_taps vcas_taps vlow vcasc switch_bias
+xswitch vdd vss vbp_taps vcas_taps vlow vcasc hold kick_b switch_bias
 .ends bias

@@ -1,5 +1,5 @@
 * Switch rails: vlow and vcasc from lvt replicas of the tap switch and cascode
-.subckt switch_bias vdd vss vbp vcas vlow vcasc
+.subckt switch_bias vdd vss vbp vcas vlow vcasc hold start_b
 
 * UNIT COPIES
 xsfeed sfeed vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7 mult=7  ; array unit, with xsgate 6 units for target and 2 for the cascode replica
@@ -52,8 +52,8 @@ xnfollow vcasc nfollow vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0
 * sets the regulator's transconductance, about 0.4 mS for a settling time near 10 ns.
 * The pair reads vlow through xrsense, which the rails bench opens to break the loop.
 xrsense vlow sense vss sky130_fd_pr__res_high_po_0p69 l=2 mult=1 m=1  ; about 1.5 kOhm, a pole far above the 25 MHz crossover
-xpin minus sense pair pair sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1 mult=1  ; gm/ID 14 at L 0.5, table pfet_01v8_lvt, small gate so the pair kicks little into replica
-xpref plus replica pair pair sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1 mult=1  ; gm/ID 14 at L 0.5, table pfet_01v8_lvt
+xpin minus sense pair pair sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1 mult=1  ; gm/ID 14 at L 0.5, table pfet_01v8_lvt, small gate so the pair kicks little into quiet
+xpref plus quiet pair pair sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1 mult=1  ; gm/ID 14 at L 0.5, table pfet_01v8_lvt
 xnminus minus minus vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=1 mult=1  ; gm/ID 20 at L 0.5, table nfet_01v8
 xnplus plus plus vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=1 mult=1  ; gm/ID 20 at L 0.5, short for a mirror pole above 70 MHz
 xshunt vlow plus vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=8 mult=8  ; 8 x the plus diode, about 50 uA standing, 100 uA at full steer
@@ -69,11 +69,19 @@ xpullcasc cascref start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 a
 xpullvcasc vcasc start vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 mult=1  ; overpowers the follower at the diode voltage of cgate
 xpullreplica replica start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; the switch replica gives at most a few uA
 
+* REFERENCE FILTER
+* The tails follow vlow, and they couple into the filtered gate lines of the array, which
+* are floating in the audio band. The regulator therefore follows a copy of replica through
+* the gate-line filter, whose corner sits below 2 Hz on the 20 pF of quiet, so the flicker
+* noise of the nbias sinks and the replicas stays out of the band. The bias's hold shorts
+* the filter until the loop has settled, as on the gate lines.
+xfilterreplica vdd vss vbp replica quiet hold start_b gate_filter
+xcapquiet vdd quiet vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=24 mult=24  ; about 20 pF, inverted, sets the corner and takes the pair's kick
+
 * DECOUPLING
-* replica and cgate are high-impedance gates of the regulator and the follower, and their
-* capacitors keep the gate-source charge of each clock from moving them.
+* cgate is the high-impedance gate of the follower, and its capacitor keeps the gate-source
+* charge of each clock from moving it.
 xcaplow vdd vlow vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4  ; about 3.4 pF, inverted, 0.15 V step per clock, sets the 25 MHz crossover
-xcapreplica vdd replica vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2  ; about 1.7 pF, seven times the pair's gate
 xcapgate vss cgate vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2  ; about 1.7 pF, four times the follower's gate
 xcapcasc vdd vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2  ; about 1.7 pF beside the cascode gates
 .ends switch_bias
