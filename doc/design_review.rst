@@ -136,15 +136,18 @@ work that will.
        -55 dBc, and the 1% stream row could not see it. The fit row's miss
        had the same cause.
      - serious
-     - Every tap drives both switch gates into vlow for a short merge pulse
-       after each falling clock edge, so each tap dumps the same charge on
-       every clock whatever its data. The vlow regulator is faster and
-       carries a standing current, and vcasc has a follower, so both rails
-       are settled at the sample instant.
+     - Every tap keeps both switches on for a 4 ns merge pulse after each
+       falling clock edge, from one generator in the clock buffer, so each
+       tap drops exactly one switch gate into vlow on every clock whatever
+       its data. The vlow regulator is faster and carries a standing current,
+       vcasc has a follower, and the mid node of the side that is off is
+       clamped, so both rails and both mid nodes start every clock from the
+       same state. The pulse costs about 2% of in-band gain, the same on
+       every clock.
      - ``toggle`` bench (project row ``toggle``, at most 10 uV at every
        corner); ``rails`` bench (project row ``rail_stability``, the vlow
-       regulator's phase margin); ``stream`` bench prints residual_pct;
-       ``fit`` row.
+       regulator's phase margin); ``stream`` bench prints residual_pct and
+       the gain of its clock-period means (mean_gain); ``fit`` row.
    * - R13
      - The loop's own noise moved every unit together. It cancelled at the
        mid-scale code of the noise row, but with every tap on outp it was
@@ -153,7 +156,10 @@ work that will.
      - The tap units and the switch rails take vbp and vcas through
        replica-biased pseudo-resistor filters with corners of 0.3 to 0.5 Hz,
        shorted by a bypass until the bias has settled. The op-amp lost its
-       split tails.
+       split tails. On the extracted array the tails, which follow vlow,
+       coupled the flicker noise of the switch rails' nbias sinks into the
+       filtered gate lines, so the vlow regulator now follows its replica
+       through a third such filter.
      - ``noise`` bench at the full-scale code (project row
        ``noise_fullscale``, at least 94 dB at every corner), with the load
        resistors checked against 4kT/R; leakage shift across the filter

@@ -51,4 +51,19 @@ xswitchp midp gatep tail tail sky130_fd_pr__pfet_01v8_lvt w=0.46 l=0.5 nf=1 ad=0
 xswitchn midn gaten tail tail sky130_fd_pr__pfet_01v8_lvt w=0.46 l=0.5 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 m={units} mult={units}  ; gm/ID 10 at L 0.5, table pfet_01v8_lvt, short for a small gate charge
 xcascodep outp vcasc midp tail sky130_fd_pr__pfet_01v8_lvt w=0.85 l=1 nf=1 ad=0.25 as=0.25 pd=2.28 ps=2.28 m={units} mult={units}  ; gm/ID 10 at L 1, table pfet_01v8_lvt, low Vdsat for the 0.62 V output
 xcascoden outn vcasc midn tail sky130_fd_pr__pfet_01v8_lvt w=0.85 l=1 nf=1 ad=0.25 as=0.25 pd=2.28 ps=2.28 m={units} mult={units}  ; gm/ID 10 at L 1, table pfet_01v8_lvt, low Vdsat for the 0.62 V output
+
+* MID EQUALIZER
+* A short pulse leaves the two mid nodes apart when it ends, and by how much depends on
+* which side was on before, so the charge that the on side still takes after the pulse
+* followed the data (32 uV on the toggle bench at ff_hot). The equalizer shorts them for
+* the pulse. One device per unit keeps its time constant the same in every tap.
+xequal midp hold midn tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={units} mult={units}  ; minimum per unit
+
+* MID CLAMPS
+* The mid node of the side that is off floats after each merge pulse, and its cascode
+* bled that charge into the off output for the rest of the clock, so the held output
+* stood 0.11% short of its DC level at the sample instant. Each clamp pulls its mid node
+* down to about the cascode's gate while its select is low.
+xclampp vss selp midp tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, about 60 fC a clock
+xclampn vss seln midn tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum
 .ends tap

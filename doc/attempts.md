@@ -83,6 +83,10 @@ at under 0.15 mV of baseline movement.
 | 3 | as 2 with a narrower pair on 3.4 pF and a merge pulse of 5 ns | 3.2 | 6.1 | | -0.05% |
 | 4 | merge pulse of 10 ns, follower at 20 uA, pull-up of 96 array units, on the extracted array | 4.0 | 8.6 | 4.4 | |
 | 5 | one select (q or the pulse) per switch gate drives its single pull-down | 2.3 | 2.2 | 1.4 | |
+| 6 | one merge pulse of 4 ns from the clock buffer for all taps | 2.8 | 0.4 | | |
+| 7 | as 6, with the vlow regulator following its replica through a gate-line filter | 4.1 | | 106.3 | |
+| 8 | as 7, with a clamp on the mid node of the side that is off | 2.1 | 1.3 | 32.0 | -0.06% |
+| 9 | as 8, with the two mid nodes of each tap shorted for the pulse | 2.7 | 0.5 | 5.7 | -0.09% |
 
 Figures in uV of difference_uv. The first cut ran `signoff sim
 signoff/ourson_taps.toml toggle --corner tt` on the committed cells (3.5
@@ -98,4 +102,14 @@ merging the drawn array, whose extracted tails replaced the 2 fF a unit of
 wiring estimate. Before that merge, attempt 4 with an earlier return path for
 the follower's diode current gave 2.4, 5.1 and 3.2 uV. Attempt 5 took 10.0
 to 11.1 minutes of CPU a corner.
+
+Attempts 6 to 9 ran `signoff sim signoff/ourson_taps.toml toggle --corner C -j 1`
+on the committed cells of each step. The 10 ns pulse of attempt 5 cost 11% of
+in-band gain (design notes, "The merge pulse cost in-band gain"), so the pulse
+was cut to 4 ns. At ff_hot the short pulse left the two mid nodes of a tap
+apart when it ended, by an amount that depended on which side had been on, and
+attempt 7 missed by a factor of ten. Attempt 9 meets the row at every corner.
+The held-against-DC column of attempts 8 and 9 comes from 6-clock scratch runs
+of the held code at tt with its DC operating point. Attempts 6 to 9 took 9 to 13 minutes of CPU a corner, the higher
+figures with five runs sharing the machine.
 

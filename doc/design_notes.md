@@ -132,6 +132,21 @@ estimate is 1.3 mV sigma at the input, 0.2% of full scale. With the output
 stage at 45 uA the output pole sits near 2 MHz with the tap gates on vbp, and
 an 8 pF Miller capacitor puts the crossover at 0.6 to 0.8 MHz.
 
+### Tails reached the filtered gate lines
+The first full run on the extracted array gave 88.4 to 89.9 dB for the
+full-scale noise row, where the schematic array had given 97 to 98 dB. An AC
+probe at nbias showed the path. vlow carries the flicker noise of the nbias
+sinks, the tails follow vlow, and the tails couple into vbp_taps through the
+units' overlap and the extracted wiring (about 270 fF in all against 34 pF).
+Above the filter's corner the gate line floats, so it takes that share of the
+tail noise, and every unit moves with it. The extraction added tail and
+internal-node wiring beside vbp_taps, which tripled the coupling. We first
+made the nbias sinks larger (W 9, L 6, and W 18, L 12 for the diode), which
+gave 95.9 dB at tt and 92.8 dB at ff_hot. The vlow regulator now follows its
+replica through a copy of the gate-line filter onto 20 pF, so the sinks'
+noise stays below about 1 Hz. The noise bench gives 98.2 dB at tt and 98.1 dB
+at ff_hot.
+
 ## Tap and switch rails
 
 ### Switch gates crossed high
@@ -237,9 +252,43 @@ Before the select of the previous note, the toggle bench gave 5.4 uV at tt
 and 6.7 uV at ss_cold with a 2.5 ns pulse, 3.2 and 6.1 uV with 5 ns, and 2.4
 and 5.1 uV with 10 ns. A longer pulse leaves the cascode sources of both
 sides nearer the same level when it ends. The pulse is a starved inverter
-into 0.13 pF, and its length stays within 9 to 11 ns over the corners because
-the starving device has its full gate drive. Charging that node takes about
-3 uA a tap from the supply, 0.1 mW in all.
+into a small capacitor, and its length holds within about 10% over the
+corners because the starving device has its full gate drive.
+
+### The merge pulse cost in-band gain
+While both switches of a tap are on, its current splits evenly between the
+outputs, so the clock-period mean of the output, which is what the audio band
+sees, is short by the pulse's share of the period. With a 10 ns pulse the
+trim bench's impulse record showed period means 11% below the held samples,
+and the in-band full scale would have been 0.53 V against 0.6 V at DC. The
+full-scale row, which reads DC points, could not see it. The stream bench now
+prints the gain of its samples and of its clock-period means (sample_gain and
+mean_gain) beside each other. The pulse is 4 ns long, which the toggle row
+still meets (2.8 uV at tt and 0.4 uV at ss_cold), and the stream bench gives a
+mean gain of 0.969 at tt. The loss is linear, because every tap merges on
+every clock whatever its bit, so it is a gain and no distortion. It is listed
+in the datasheet.
+
+### One merge pulse for all taps
+Each tap first had its own pulse generator. The 32 generators drew about
+3 uA each, their mismatch spread the pulse lengths and so the tap weights,
+and on a mismatch draw the taps released at scattered instants, which took
+the trim bench's impulse transient from about 140 s to 390 s of CPU at tt.
+One generator in the clock buffer now drives hold to every tap through a
+driver sized like the clkb driver. hold still falls one gate after clkb
+rises, ahead of any latch output, so no select glitches.
+
+### The off side's mid node bled into its output
+With the merge pulse the trim bench refused its impulse record, because the
+held output at the sample instant stood 0.64 mV (0.11%) short of the DC level
+of the same code. A 6-clock run with saved internal nodes showed the cause.
+During the pulse both mid nodes charge to about 0.85 V. After it the mid node
+of the side that is off floats, and its cascode carries that charge into the
+off output for the whole clock (from 0.84 V down to 0.59 V at tap 10), while
+at DC the same node rests at 0.45 V. A minimum lvt pmos per side, gated by the
+side's select, now pulls the mid node of the off side down to about vcasc. The
+held output at the sample instant is 0.06% short of DC, and the clock-period
+mean rose from 0.973 to 0.982 of DC on the same deck.
 
 ## Benches
 
