@@ -112,7 +112,7 @@ cnextn outn 0 2p
 
 .control
 set num_threads = 1
-let clocks = 8
+let clocks = 6
 let sample_lead = 0.5e-9
 let period = 1/12.288e6
 let stop = clocks*period
