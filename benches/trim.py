@@ -62,12 +62,13 @@ def circuit(folder, header, netlist):
         *(f"rline{k} qa{k} d{k} 1k" for k in range(trim.TAPS)),
         "",
         "* DC LEVELS",
-        "* Point 0 holds every tap low, point k + 1 raises tap k alone and the last point raises all.",
+        "* Point 0 holds every tap low and point 1 every tap high. With one source shared",
+        "* by every tap input, gmin stepping failed and every tap high came out on a",
+        "* false solution, so each input has its own.",
         "vselect select 0 0",
     ]
-    last = trim.POINTS - 1
     for k in range(trim.TAPS):
-        lines += [f"bfixed{k} fixed{k} 0 v = v(vdd) * ((abs(v(select) - {k + 1}) < 0.5) || (v(select) > {last - 0.5}))",
+        lines += [f"bfixed{k} fixed{k} 0 v = v(vdd) * (v(select) > 0.5)",
                   f"rfixed{k} fixed{k} d{k} {OPEN_OHM}"]
 
     lines += [
@@ -88,32 +89,41 @@ def records(stage, names):
     return [f"wrdata {trim.record_name(stage, name)} {VECTORS[name]}" for name in names]
 
 
+def table(stage, currents):
+    return ["set wr_vecnames", "set wr_singlescale",
+            f"wrdata {trim.record_name(stage, trim.CURRENTS)} {currents}",
+            "unset wr_vecnames", "unset wr_singlescale"]
+
+
 def control(corner_temp, corner_vdd):
     bits = trim.impulse_bits()
-    last = trim.POINTS - 1
     above = " + ".join(f"(untrimmed gt {threshold:.15g})" for threshold in trim.code_thresholds())
+    currents = " ".join(trim.current_names())
+    low, high = trim.SELECT
     return [
         ".control",
         "set num_threads = 1",
         "",
         "* IMPULSE AT TRIM CONDITIONS",
         f"option temp = {trim.TRIM_TEMP_C}",
-        f"tran 10n {stream.stop_time(bits.size):.6e}",
+        f"tran 10n {trim.record_stop(bits.size):.6e}",
         *records("impulse", ("outp", "outn", "vdd")),
         "",
         "* DC LEVELS AT TRIM CONDITIONS",
         "* A latch flipped at a DC point never converges by plain Newton, so the",
-        "* sweep goes straight to gmin stepping (a fifth fewer iterations).",
+        "* points go straight to gmin stepping.",
         "option noopiter",
         *(f"alter rline{k} = {OPEN_OHM}" for k in range(trim.TAPS)),
         *(f"alter rfixed{k} = 1k" for k in range(trim.TAPS)),
-        f"dc vselect 0 {last} 1",
+        f"save {currents}",
+        f"dc vselect {low} {high} {high - low}",
         *records("trim", VECTORS),
+        *table("trim", currents),
         "",
         "* CODE",
         "* The thresholds come from choose_code, and the bench checks the code read back from the pins.",
         "let level = v(outp) - v(outn)",
-        f"let untrimmed = (level[{last}] - level[0]) / 2",
+        "let untrimmed = (level[1] - level[0]) / 2",
         f"let chosen = {trim.CODES - 1} - ({above})",
         "",
         "* FULL SCALE AT THE CORNER",
@@ -122,8 +132,9 @@ def control(corner_temp, corner_vdd):
             f"let pin = {corner_vdd} * (floor(chosen/{1 << bit}) - 2*floor(chosen/{2 << bit}))",
             f"alter vtrim{bit} dc = $&pin")),
         f"option temp = {corner_temp}",
-        f"dc vselect 0 {last} {last}",
+        f"dc vselect {low} {high} {high - low}",
         *records("corner", VECTORS),
+        *table("corner", currents),
         ".endc",
         ".end",
     ]
@@ -135,7 +146,7 @@ def run(folder, header, netlist, corner_temp, corner_vdd):
         raise ValueError(f"{LIBRARY} is missing, run make all")
     (folder / SOURCE).write_text("\n".join(stream.source_lines(trim.impulse_bits())) + "\n")
     for stage in trim.STAGES:
-        for name in VECTORS:
+        for name in (*VECTORS, trim.CURRENTS):
             (folder / trim.record_name(stage, name)).unlink(missing_ok=True)
 
     (folder / DECK).write_text("\n".join(circuit(folder, header, netlist) + [""] + control(corner_temp, corner_vdd)) + "\n")

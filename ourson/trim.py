@@ -80,6 +80,13 @@ def impulse_bits(taps=TAPS, lead=2, tail=0):
     ])
 
 
+def record_stop(count):
+    """End of an impulse record of count samples, the falling edge after its last sample."""
+    if count < 1:
+        raise ValueError("the record needs at least one sample")
+    return stream.sample_times(count)[-1] + stream.SAMPLE_LEAD_S
+
+
 def design_matrix(bits, taps=TAPS):
     """Column k is the bit held in tap k at each sample, last column the offset."""
     bits = np.asarray(bits)
@@ -164,18 +171,25 @@ def code_from_pins(pin_volts, vdd, tolerance=0.05):
 
 TRIM_TEMP_C = 27
 TRIM_VDD_V = 1.8
-POINTS = TAPS + 2              # all low, each tap alone, all high
-TRIM_SELECT = np.arange(POINTS)
-CORNER_SELECT = np.array([0, POINTS - 1])
+SELECT = np.array([0, 1])      # every tap low, every tap high
 OUTPUT_RANGE_V = (-1e-3, 0.7)  # the side with every tap off rests on its load at 0 V
 COMMON_RANGE_V = (0.45, 0.75)  # outp + outn, the whole array current in the loads
+LOAD_RANGE_OHM = (1.6e3, 3.6e3) # a 2.4 kOhm load over the resistor corners, with room
+# Every tap high and every tap low carry the same array current. A DC point that
+# lands on a false solution breaks that (29% more current with every tap high at
+# tt without mismatch, where 4 ppm is normal).
+ARRAY_TOLERANCE = 5e-4
 CLOCK_LOW_FRACTION = 0.1
 SUPPLY_TOLERANCE_V = 1e-3
-# The impulse and the DC sweep run after different resets. A redrawn mismatch
-# sample moves the all-zeros level by millivolts, so the two must agree closely.
+# The impulse and the DC points are separate analyses of one parsed deck. A reset
+# between them would redraw the mismatch and move the all-zeros level by millivolts,
+# so the two must agree closely.
 SAME_DRAW_V = 1e-3 * TARGET_V
 STAGES = ("impulse", "trim", "corner")
 POINT_VECTORS = ("outp", "outn", "vdd", "clk", "trim0", "trim1", "trim2", "trim3")
+SIDES = ("p", "n")
+CURRENTS = "currents"
+CASCODE_CURRENT = "@m.xdut.xtap{tap}.xcascode{side}.msky130_fd_pr__pfet_01v8_lvt[id]"
 
 # An operating point that needed the transient fallback is refused, because a
 # latch can be left half way and the point is then no DC level.
@@ -249,12 +263,94 @@ def point_code(points, vdd, stage=""):
     return codes.pop()
 
 
-def dc_steps(levels):
-    """Each tap's step, the all-ones and the all-zeros level, from the sweep's differential levels."""
-    levels = fir.finite_vector(levels, "DC levels")
-    if levels.size != POINTS:
-        raise ValueError(f"{levels.size} DC levels, expected {POINTS}")
-    return levels[1:-1] - levels[0], float(levels[-1]), float(levels[0])
+def current_names(taps=TAPS):
+    """Vector names of the record of tap currents, tap 0 first and outp before outn."""
+    return [CASCODE_CURRENT.format(tap=k, side=side) for k in range(taps) for side in SIDES]
+
+
+def load_currents(path, select, taps=TAPS):
+    """Cascode drain currents of every tap at each DC point, as two arrays of points by taps.
+
+    The record is one wrdata table with a first line of vector names, the sweep
+    value in the first column, and exactly the columns of current_names in any
+    order.
+    """
+    path = Path(path)
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise ValueError(f"{path}: empty current record")
+    names = lines[0].split()
+    expected = current_names(taps)
+    if sorted(names[1:]) != sorted(expected) or len(set(names)) != len(names):
+        raise ValueError(f"{path}: the columns are not the {len(expected)} cascode currents")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number: {line.strip()}") from None
+        if len(values) != len(names) or not all(np.isfinite(values)):
+            raise ValueError(f"{path}:{number}: expected {len(names)} finite numbers")
+        rows.append(values)
+    table = np.array(rows).reshape(-1, len(names))
+    select = np.asarray(select, dtype=float)
+    if table.shape[0] != select.size or np.any(np.abs(table[:, 0] - select) > 1e-6):
+        raise ValueError(f"{path}: currents were swept over {table[:, 0]}, not {select}")
+
+    column = {name: index for index, name in enumerate(names)}
+    return {side: np.column_stack([table[:, column[CASCODE_CURRENT.format(tap=k, side=side)]]
+                                   for k in range(taps)])
+            for side in SIDES}
+
+
+def moved_currents(currents):
+    """Current that each tap moved onto outp and off outn from the every-tap-low to the every-tap-high point.
+
+    Refuses a tap that did not move and two points that do not carry the same
+    array current.
+    """
+    moved = {}
+    for side, sign in (("p", 1), ("n", -1)):
+        table = np.asarray(currents[side], dtype=float)
+        if table.ndim != 2 or table.shape[0] != 2 or not np.all(np.isfinite(table)):
+            raise ValueError(f"out{side}: expected finite currents at two points")
+        moved[side] = sign * (table[1] - table[0])
+        if np.any(moved[side] <= 0):
+            taps = np.nonzero(moved[side] <= 0)[0].tolist()
+            raise ValueError(f"out{side}: taps {taps} did not move their current from outn to outp")
+
+    onto, off = moved["p"].sum(), moved["n"].sum()
+    if abs(onto - off) > ARRAY_TOLERANCE * max(onto, off):
+        raise ValueError(f"{1e6 * onto:.3f} uA moved onto outp but {1e6 * off:.3f} uA off outn, "
+                         "so one of the DC points is a false solution")
+    return moved
+
+
+def current_steps(outp, outn, currents):
+    """Each tap's DC output step in volts, from its currents at the every-tap-low and every-tap-high points.
+
+    Each side's swing between the two points is shared out over the taps in
+    proportion to the current that each moved onto or off that side, so the
+    steps add up to the measured full-scale swing and no load resistance is
+    assumed. The resistance that the swing and the currents imply must still
+    be a load's, which refuses a record in the wrong unit or of the wrong
+    points.
+    """
+    outp = fir.finite_vector(outp, "outp levels")
+    outn = fir.finite_vector(outn, "outn levels")
+    if outp.size != 2 or outn.size != 2:
+        raise ValueError("expected outp and outn at two points, every tap low and every tap high")
+    swing = {"p": outp[1] - outp[0], "n": outn[0] - outn[1]}
+    moved = moved_currents(currents)
+
+    low, high = LOAD_RANGE_OHM
+    for side in SIDES:
+        load = swing[side] / moved[side].sum()
+        if not low < load < high:
+            raise ValueError(f"out{side}: the swing and the currents imply a load of {load:.4g} Ohm, "
+                             f"outside {low:g} to {high:g} Ohm")
+    return sum(swing[side] * moved[side] / moved[side].sum() for side in SIDES)
 
 
 def impulse_samples(folder, bits, vdd=TRIM_VDD_V):
@@ -263,7 +359,7 @@ def impulse_samples(folder, bits, vdd=TRIM_VDD_V):
     time_p, outp = fir.load_samples(folder / record_name("impulse", "outp"))
     time_n, outn = fir.load_samples(folder / record_name("impulse", "outn"))
     time_v, supply = fir.load_samples(folder / record_name("impulse", "vdd"))
-    stop = stream.stop_time(len(bits))
+    stop = record_stop(len(bits))
     for times in (time_p, time_n, time_v):
         if times[-1] < stop - 1e-12:
             raise ValueError(f"the impulse record ends at {times[-1]:.4e} s, before {stop:.4e} s")
@@ -284,22 +380,25 @@ def report(folder, log_text, corner_temp, corner_vdd):
     samples = impulse_samples(folder, bits)
     fitted, _ = fit_taps(bits, samples)
 
-    trim = load_points(folder, "trim", TRIM_SELECT)
+    trim = load_points(folder, "trim", SELECT)
     check_points(trim, TRIM_VDD_V, "trim")
     if (code := point_code(trim, TRIM_VDD_V, "trim")) != NOMINAL_CODE:
         raise ValueError(f"trim: points ran at code {code}, not {NOMINAL_CODE}")
-    steps, all_ones, all_zeros = dc_steps(trim["outp"] - trim["outn"])
+    currents = load_currents(folder / record_name("trim", CURRENTS), SELECT)
+    steps = current_steps(trim["outp"], trim["outn"], currents)
+    all_zeros, all_ones = trim["outp"] - trim["outn"]
     lead = samples[: np.argmax(bits)]
     if np.any(np.abs(lead - all_zeros) > SAME_DRAW_V):
         raise ValueError(f"the impulse starts at {lead.min():.6f} to {lead.max():.6f} V, "
-                         f"but the DC sweep puts every tap low at {all_zeros:.6f} V")
-    untrimmed = fullscale_from_levels(all_ones, all_zeros)
+                         f"but the DC point puts every tap low at {all_zeros:.6f} V")
+    untrimmed = fullscale_from_levels(float(all_ones), float(all_zeros))
     chosen = choose_code(untrimmed)
 
-    corner = load_points(folder, "corner", CORNER_SELECT)
+    corner = load_points(folder, "corner", SELECT)
     check_points(corner, corner_vdd, "corner")
     if (code := point_code(corner, corner_vdd, "corner")) != chosen:
         raise ValueError(f"corner: points ran at code {code}, but {untrimmed:.6f} V calls for code {chosen}")
+    moved_currents(load_currents(folder / record_name("corner", CURRENTS), SELECT))
     levels = corner["outp"] - corner["outn"]
 
     return {

@@ -1,8 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from ourson import stream, trim
 from ourson.coefficients import load
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 UNIT_A = 250e-6 / 490
 LOAD_P_OHM = 2.70e3
@@ -89,6 +93,15 @@ def test_impulse_record():
     assert bits.size == 34
     assert bits.sum() == 1
     assert bits[2] == 1
+
+
+def test_record_stop():
+    bits = trim.impulse_bits()
+    stop = trim.record_stop(bits.size)
+    assert stop == pytest.approx((stream.FIRST_SAMPLE_PERIODS + bits.size - 1) * stream.PERIOD_S, rel=1e-12)
+    assert stream.sample_times(bits.size)[-1] == pytest.approx(stop - stream.SAMPLE_LEAD_S, rel=1e-12)
+    with pytest.raises(ValueError):
+        trim.record_stop(0)
 
 
 def test_fit_known_answer(record):
@@ -184,7 +197,7 @@ def test_code_from_pins_refused(pins):
 # RUN RECORDS
 
 TEMPERATURE_LINE = "Doing analysis at TEMP = {:.6f} and TNOM = 27.000000\n"
-CLEAN_LOG = "".join(TEMPERATURE_LINE.format(temp) for temp in (27, 27, -40)) + "No. of Data Rows : 34\n"
+CLEAN_LOG = "".join(TEMPERATURE_LINE.format(temp) for temp in (27, 27, -40)) + "No. of Data Rows : 2\n"
 RUN_UNIT_A = 0.57 * 2 / ((LOAD_P_OHM + LOAD_N_OHM) * 490)  # untrimmed 0.57 V, code 11
 CORNER_LEVELS = ((0.001, 0.605), (0.61, 0.002))             # all low, all high: full scale 0.606 V
 
@@ -193,11 +206,44 @@ def write(path, scale, values):
     path.write_text("".join(f" {x:.12e}  {y:.12e}\n" for x, y in zip(scale, values)))
 
 
+LEAK_A = 2e-12                                             # an off cascode's drain current
+
+
 def split_levels(currents, high):
-    """outp and outn with the taps in high steered to outp."""
-    on_p = sum(current for current, bit in zip(currents, high) if bit)
-    on_n = sum(current for current, bit in zip(currents, high) if not bit)
+    """outp and outn with the taps in high steered to outp, each off cascode leaking LEAK_A."""
+    on_p = sum(current if bit else LEAK_A for current, bit in zip(currents, high))
+    on_n = sum(LEAK_A if bit else current for current, bit in zip(currents, high))
     return LOAD_P_OHM * on_p, LOAD_N_OHM * on_n
+
+
+def side_currents(currents, high):
+    """Cascode currents of each side with every tap high or every tap low."""
+    on = np.asarray(currents, dtype=float)
+    off = np.full(on.size, LEAK_A)
+    return (on, off) if high else (off, on)
+
+
+def write_currents(path, select, rows, names=None):
+    """A wrdata table as ngspice writes it with wr_vecnames and wr_singlescale."""
+    names = trim.current_names() if names is None else names
+    lines = ["v-sweep " + " ".join(names)]
+    lines += [" ".join(f"{value:.10e}" for value in (point, *row)) for point, row in zip(select, rows)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def dc_levels(currents):
+    """outp and outn at the every-tap-low and every-tap-high points."""
+    levels = [split_levels(currents, [high] * trim.TAPS) for high in (0, 1)]
+    return np.array([p for p, _ in levels]), np.array([n for _, n in levels])
+
+
+def current_rows(currents):
+    """Table rows at the every-tap-low and every-tap-high points, tap 0 first and outp before outn."""
+    rows = []
+    for high in (False, True):
+        p, n = side_currents(currents, high)
+        rows.append(np.column_stack([p, n]).ravel())
+    return rows
 
 
 def write_sweep(folder, stage, select, outp, outn, vdd, code):
@@ -213,7 +259,7 @@ def write_run(folder, currents, stop=None, swap=None, dc_shift=0.0):
     """wrdata files of a linear array at 27 C and 1.8 V, held at a corner of 1.71 V."""
     bits = trim.impulse_bits()
     period = stream.PERIOD_S
-    stop = stream.stop_time(bits.size) + period / 4 if stop is None else stop
+    stop = trim.record_stop(bits.size) if stop is None else stop
     # sample n is held from falling edge 3 + n to falling edge 4 + n
     edges = (stream.FIRST_SAMPLE_PERIODS - 1 + np.arange(bits.size)) * period
     outp, outn = zip(*[split_levels(currents, [bits[n - k] if n >= k else 0 for k in range(trim.TAPS)])
@@ -233,15 +279,16 @@ def write_run(folder, currents, stop=None, swap=None, dc_shift=0.0):
     write(folder / trim.record_name("impulse", "outn"), times[keep], levels[:, 1])
     write(folder / trim.record_name("impulse", "vdd"), times[keep], np.full(keep.sum(), 1.8))
 
-    dc_currents = currents.copy()
+    dc_p, dc_n = dc_levels(currents)
+    write_sweep(folder, "trim", trim.SELECT, dc_p, dc_n + dc_shift, 1.8, 7)
+    recorded = currents.copy()
     if swap:
-        dc_currents[list(swap)] = dc_currents[list(swap[::-1])]
-    patterns = [[0] * trim.TAPS] + [[int(k == j) for k in range(trim.TAPS)] for j in range(trim.TAPS)] + [[1] * trim.TAPS]
-    dc_p, dc_n = zip(*[split_levels(dc_currents, high) for high in patterns])
-    write_sweep(folder, "trim", trim.TRIM_SELECT, dc_p, np.array(dc_n) + dc_shift, 1.8, 7)
+        recorded[list(swap)] = recorded[list(swap[::-1])]
+    write_currents(folder / trim.record_name("trim", trim.CURRENTS), trim.SELECT, current_rows(recorded))
 
     corner_p, corner_n = zip(*CORNER_LEVELS)
-    write_sweep(folder, "corner", trim.CORNER_SELECT, corner_p, corner_n, 1.71, 11)
+    write_sweep(folder, "corner", trim.SELECT, corner_p, corner_n, 1.71, 11)
+    write_currents(folder / trim.record_name("corner", trim.CURRENTS), trim.SELECT, current_rows(1.05 * currents))
 
 
 @pytest.fixture
@@ -252,13 +299,13 @@ def run_folder(tmp_path):
 
 def test_report_known_answer(run_folder):
     figures = trim.report(run_folder, CLEAN_LOG, -40, 1.71)
-    assert figures["untrimmed_v"] == pytest.approx(0.57, rel=1e-9)
+    assert figures["untrimmed_v"] == pytest.approx(0.57, rel=1e-6)
     assert figures["code"] == 11
     assert figures["fullscale_v"] == pytest.approx(0.606, rel=1e-9)
     assert figures["fit_error_pct"] == pytest.approx(0, abs=1e-6)
 
 
-def test_report_catches_swapped_dc_taps(tmp_path):
+def test_report_catches_swapped_current_taps(tmp_path):
     currents = RUN_UNIT_A * load()
     assert currents[3] != currents[9]
     write_run(tmp_path, currents, swap=(3, 9))
@@ -266,14 +313,14 @@ def test_report_catches_swapped_dc_taps(tmp_path):
 
 
 def test_report_refuses_another_draw(tmp_path):
-    # a load redrawn by 0.3% between the impulse and the DC sweep
+    # a load redrawn by 0.3% between the impulse and the DC points
     write_run(tmp_path, RUN_UNIT_A * load(), dc_shift=0.003 * 0.57)
     with pytest.raises(ValueError, match="impulse starts"):
         trim.report(tmp_path, CLEAN_LOG, -40, 1.71)
 
 
 def test_report_refuses_truncated_impulse(tmp_path):
-    write_run(tmp_path, RUN_UNIT_A * load(), stop=stream.stop_time(trim.impulse_bits().size) - 3 * stream.PERIOD_S)
+    write_run(tmp_path, RUN_UNIT_A * load(), stop=trim.record_stop(trim.impulse_bits().size) - 3 * stream.PERIOD_S)
     with pytest.raises(ValueError, match="impulse record ends"):
         trim.report(tmp_path, CLEAN_LOG, -40, 1.71)
 
@@ -299,7 +346,7 @@ def test_report_refuses_missing_record(run_folder):
 def test_report_refuses_garbled_record(run_folder):
     path = run_folder / trim.record_name("trim", "outn")
     lines = path.read_text().splitlines()
-    lines[5] = lines[5].replace("e-", "x-")
+    lines[1] = lines[1].replace("e-", "x-")
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
         trim.report(run_folder, CLEAN_LOG, -40, 1.71)
@@ -333,10 +380,205 @@ def test_report_refuses_dead_bias(tmp_path):
         trim.report(tmp_path, CLEAN_LOG, -40, 1.71)
 
 
-def test_dc_steps():
-    levels = np.concatenate([[-0.5], -0.5 + np.arange(1, 33) * 1e-3, [0.7]])
-    steps, ones, zeros = trim.dc_steps(levels)
-    assert np.allclose(steps, np.arange(1, 33) * 1e-3)
-    assert (ones, zeros) == (0.7, -0.5)
+@pytest.mark.parametrize("stage", ["trim", "corner"])
+def test_report_refuses_missing_currents(run_folder, stage):
+    (run_folder / trim.record_name(stage, trim.CURRENTS)).unlink()
+    with pytest.raises(OSError):
+        trim.report(run_folder, CLEAN_LOG, -40, 1.71)
+
+
+def test_report_refuses_false_corner_point(run_folder):
+    # every tap high drew 2% more array current than every tap low
+    rows = current_rows(RUN_UNIT_A * load())
+    rows[1] = rows[1] * np.tile([1.02, 1.0], trim.TAPS)
+    write_currents(run_folder / trim.record_name("corner", trim.CURRENTS), trim.SELECT, rows)
+    with pytest.raises(ValueError, match="false solution"):
+        trim.report(run_folder, CLEAN_LOG, -40, 1.71)
+
+
+def test_report_refuses_currents_in_another_unit(tmp_path):
+    write_run(tmp_path, RUN_UNIT_A * load())
+    path = tmp_path / trim.record_name("trim", trim.CURRENTS)
+    write_currents(path, trim.SELECT, [1e3 * row for row in current_rows(RUN_UNIT_A * load())])
+    with pytest.raises(ValueError, match="load of"):
+        trim.report(tmp_path, CLEAN_LOG, -40, 1.71)
+
+
+# CURRENT RECORD
+
+@pytest.fixture
+def currents_path(tmp_path):
+    path = tmp_path / "currents.txt"
+    write_currents(path, trim.SELECT, current_rows(RUN_UNIT_A * load()))
+    return path
+
+
+def test_current_names():
+    names = trim.current_names()
+    assert len(names) == 64 and len(set(names)) == 64
+    assert names[0] == "@m.xdut.xtap0.xcascodep.msky130_fd_pr__pfet_01v8_lvt[id]"
+    assert names[63] == "@m.xdut.xtap31.xcascoden.msky130_fd_pr__pfet_01v8_lvt[id]"
+
+
+def test_load_currents(currents_path):
+    currents = trim.load_currents(currents_path, trim.SELECT)
+    on = RUN_UNIT_A * load()
+    assert currents["p"].shape == currents["n"].shape == (2, 32)
+    assert np.allclose(currents["p"][1], on, rtol=1e-9) and np.allclose(currents["n"][0], on, rtol=1e-9)
+    assert np.allclose(currents["p"][0], LEAK_A) and np.allclose(currents["n"][1], LEAK_A)
+
+
+def test_load_currents_in_any_column_order(tmp_path, currents_path):
+    names = trim.current_names()
+    order = np.arange(len(names))[::-1]
+    path = tmp_path / "reversed.txt"
+    write_currents(path, trim.SELECT, [row[order] for row in current_rows(RUN_UNIT_A * load())],
+                   [names[index] for index in order])
+    reversed_record = trim.load_currents(path, trim.SELECT)
+    ordered = trim.load_currents(currents_path, trim.SELECT)
+    for side in trim.SIDES:
+        assert np.array_equal(reversed_record[side], ordered[side])
+
+
+def test_load_currents_from_ngspice():
+    """A table that ngspice wrote in a trim run at tt without mismatch, where every unit carries the same current."""
+    currents = trim.load_currents(CASES / "trim_currents.txt", trim.SELECT)
+    for side, sign in (("p", 1), ("n", -1)):
+        moved = sign * (currents[side][1] - currents[side][0])
+        assert np.allclose(moved / moved.sum(), load() / load().sum(), rtol=1e-6, atol=0)
+        assert 240e-6 < moved.sum() < 260e-6
+
+
+def edit_line(path, number, change):
+    lines = path.read_text().splitlines()
+    lines[number] = change(lines[number])
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda line: line.replace("xtap12.xcascoden", "xtap12.xcascodep"), "columns"),
+    (lambda line: line.rsplit(" ", 1)[0], "columns"),
+    (lambda line: line.replace("[id]", "[ig]", 1), "columns"),
+    (lambda line: "", "columns"),
+])
+def test_load_currents_refuses_garbled_names(currents_path, change, match):
+    edit_line(currents_path, 0, change)
+    with pytest.raises(ValueError, match=match):
+        trim.load_currents(currents_path, trim.SELECT)
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda line: line.replace("e-", "x-", 1), "not a number"),
+    (lambda line: line.rsplit(" ", 1)[0], "finite numbers"),
+    (lambda line: line + " 1e-6", "finite numbers"),
+    (lambda line: line.replace(line.split()[5], "nan"), "finite numbers"),
+])
+def test_load_currents_refuses_garbled_row(currents_path, change, match):
+    edit_line(currents_path, 2, change)
+    with pytest.raises(ValueError, match=match):
+        trim.load_currents(currents_path, trim.SELECT)
+
+
+def test_load_currents_refuses_truncated_record(currents_path):
+    currents_path.write_text("".join(currents_path.read_text().splitlines(keepends=True)[:-1]))
+    with pytest.raises(ValueError, match="swept over"):
+        trim.load_currents(currents_path, trim.SELECT)
+
+
+def test_load_currents_refuses_other_points(tmp_path):
+    path = tmp_path / "currents.txt"
+    write_currents(path, [0, 33], current_rows(RUN_UNIT_A * load()))
+    with pytest.raises(ValueError, match="swept over"):
+        trim.load_currents(path, trim.SELECT)
+
+
+def test_load_currents_refuses_empty_record(tmp_path):
+    path = tmp_path / "currents.txt"
+    path.write_text("\n")
+    with pytest.raises(ValueError, match="empty"):
+        trim.load_currents(path, trim.SELECT)
+
+
+# STEPS FROM CURRENTS
+
+def dc_record(currents):
+    """outp, outn and the side currents at the every-tap-low and every-tap-high points."""
+    outp, outn = dc_levels(currents)
+    low, high = side_currents(currents, False), side_currents(currents, True)
+    sides = {"p": np.array([low[0], high[0]]), "n": np.array([low[1], high[1]])}
+    return outp, outn, sides
+
+
+def test_current_steps_known_answer():
+    currents = RUN_UNIT_A * load()
+    outp, outn, sides = dc_record(currents)
+    steps = trim.current_steps(outp, outn, sides)
+    # each tap moves its current less the off cascode's from the 2.08 kOhm load to the 2.70 kOhm one
+    assert np.allclose(steps, (currents - LEAK_A) * (LOAD_P_OHM + LOAD_N_OHM), rtol=1e-9, atol=0)
+    assert steps.sum() == pytest.approx((outp[1] - outn[1]) - (outp[0] - outn[0]), rel=1e-12)
+
+
+def test_current_steps_follow_each_load():
+    # a larger outp swing must grow each step by its own current times the outp load alone
+    currents = RUN_UNIT_A * load()
+    outp, outn, sides = dc_record(currents)
+    steps = trim.current_steps(outp, outn, sides)
+    bigger = trim.current_steps(outp * 1.1, outn, sides)
+    assert np.allclose(bigger - steps, 0.1 * (currents - LEAK_A) * LOAD_P_OHM, rtol=1e-9, atol=0)
+
+
+def test_current_steps_catch_swapped_taps():
+    currents = RUN_UNIT_A * load()
+    outp, outn, sides = dc_record(currents)
+    swapped = {side: table[:, [*range(3), 9, *range(4, 9), 3, *range(10, 32)]] for side, table in sides.items()}
+    assert currents[3] != currents[9]
+    steps = trim.current_steps(outp, outn, swapped)
+    assert trim.fit_error_pct(steps, currents * (LOAD_P_OHM + LOAD_N_OHM)) > 5
+
+
+@pytest.mark.parametrize("side, point, scale", [("p", 1, 1.002), ("n", 0, 1.002), ("p", 1, 0.998), ("n", 0, 0.998)])
+def test_current_steps_refuse_unequal_array_currents(side, point, scale):
+    currents = RUN_UNIT_A * load()
+    outp, outn, sides = dc_record(currents)
+    sides[side][point] *= scale
+    with pytest.raises(ValueError, match="false solution"):
+        trim.current_steps(outp, outn, sides)
+
+
+def test_current_steps_accept_array_currents_within_tolerance():
+    currents = RUN_UNIT_A * load()
+    outp, outn, sides = dc_record(currents)
+    sides["p"][1] *= 1 + trim.ARRAY_TOLERANCE / 2
+    steps = trim.current_steps(outp, outn, sides)
+    assert steps.sum() == pytest.approx((outp[1] - outn[1]) - (outp[0] - outn[0]), rel=1e-12)
+
+
+@pytest.mark.parametrize("side, tap", [("p", 0), ("n", 31)])
+def test_current_steps_refuse_a_tap_that_did_not_move(side, tap):
+    currents = RUN_UNIT_A * load()
+    outp, outn, sides = dc_record(currents)
+    sides[side][:, tap] = sides[side][0, tap]
+    with pytest.raises(ValueError, match="did not move"):
+        trim.current_steps(outp, outn, sides)
+
+
+@pytest.mark.parametrize("scale", [1e3, 0.25, -1])
+def test_current_steps_refuse_another_unit_or_sign(scale):
+    currents = RUN_UNIT_A * load()
+    outp, outn, sides = dc_record(currents)
+    sides["n"] = scale * sides["n"]
     with pytest.raises(ValueError):
-        trim.dc_steps(levels[:-1])
+        trim.current_steps(outp, outn, sides)
+
+
+def test_current_steps_refuse_other_shapes():
+    currents = RUN_UNIT_A * load()
+    outp, outn, sides = dc_record(currents)
+    with pytest.raises(ValueError):
+        trim.current_steps(np.append(outp, 0.3), outn, sides)
+    with pytest.raises(ValueError):
+        trim.current_steps(outp, outn, {"p": sides["p"][:1], "n": sides["n"]})
+    broken = sides["p"].copy()
+    broken[1, 4] = np.nan
+    with pytest.raises(ValueError):
+        trim.current_steps(outp, outn, {"p": broken, "n": sides["n"]})
