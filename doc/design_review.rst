@@ -64,7 +64,9 @@ work that will.
        were 10 to 14% off at the resistor corners against a 0.5% limit.
      - serious
      - The fit and its reference are both in volts. The reference is each
-       tap's DC output step from the same run.
+       tap's share of the current moved between the every-tap-low and
+       every-tap-high DC points of the same run, times the swing measured
+       there.
      - ``test_trim.py`` known answer with loads of 2.70 and 2.08 kOhm;
        ``fit`` row at every corner.
    * - R6
@@ -175,11 +177,11 @@ work that will.
        CPU-minutes, past 120 minutes on a 2-core machine.
      - serious
      - The trim bench parses its deck once and sets the corner by alter, its
-       impulse record holds only the clocks that the fit needs, and its DC
-       points skip the plain Newton step that never converges on a flipped
-       latch. The whole circuit simulates the array's own extraction with
-       each group's parallel units merged, because the flat extraction took
-       a trim run to 627 to 761 s.
+       impulse record holds only the clocks that the fit needs, and the fit's
+       reference comes from the tap currents at the two DC points that trim
+       needs anyway, in place of a sweep of 34 points. The whole circuit
+       simulates the array's own extraction with each group's parallel units
+       merged, because the flat extraction took a trim run to 627 to 761 s.
      - The README's table of CPU time for every bench, taken from the
        sign-off run that made its figures.
 

@@ -273,6 +273,77 @@ the row. The noise deck counts whatever the operating point leaves outside its
 tolerance as error beside the noise, so a wrong bias gives a failing figure
 (-9.4 dB with the gate line undriven at tt).
 
+### Trim bench CPU time
+The trim run is the largest part of CI's CPU time, 18 runs for the fullscale
+and fit rows. Its fit needs a reference step for every tap, and the bench took
+it from a DC sweep of 34 points (every tap low, each tap alone, every tap
+high). Each point flipped a latch and needed gmin stepping.
+
+The reference now comes from the two DC points that the trim needs anyway:
+- ngspice records the drain current of both cascodes of every tap
+  (`xtapK.xcascodep` and `xcascoden`) with every tap low and every tap high;
+- each side's swing between the two points is shared over the taps in
+  proportion to the current that each tap moved onto or off that side, so
+  the steps add up to the measured full-scale swing and no load resistance
+  enters;
+- the current moved onto outp must equal the current moved off outn within
+  0.05%, because both points carry the whole array current, and the swing
+  over that current must look like a load (1.6 to 3.6 kOhm). The corner's
+  two points are held to the same current check.
+
+ngspice reports `[id]` of an instance with m > 1 as the current of all m
+devices together. A small deck showed this at m = 1, 4 and 23, against a
+voltage source in series. On the 34-point sweep of tt sample 1 the steps
+from the two points differ from the swept steps by at most 0.0003% of the
+largest tap. The impulse record now ends at the falling edge after its last
+sample, one clock earlier.
+
+| Run at tt, s of CPU | 34-point sweep (before) | two points (now) |
+|---|---|---|
+| whole run, sample 1 | 637, 627 | 501 |
+| whole run, sample 2 | 631, 670 | 505 |
+| DC points only, with parse and set-up, sample 2 | 151 | 30 |
+
+These are the CPU seconds that the bench prints (the last row from
+ngspice alone on the same decks without the transient), all taken on the
+shared 8-core machine with five to seven simulations running, so they vary
+by several percent from run to run. The DC points now cost about 25 s in
+place of about 145 s. The rest is almost all the impulse transient, about
+6700 time points over its 37 clocks.
+
+### A shared drive source left every tap high on a false solution
+A first version drove all 32 tap inputs through their 1 kOhm resistors from
+one behavioural source. Gmin stepping then failed at every DC point, and
+with every tap high reached from every tap low, tt without mismatch came out
+with outp at 0.774 V (every tap low gave 0.600 V), the tap gate lines 51 mV
+below their bias lines, vlow at 0.62 V and vcasc at 0.60 V. Solved on its
+own, the same point gave 0.600 V. Each tap input has its own source again,
+as in the 34-point sweep, and both points converge by gmin stepping.
+
+### Clocked level against the DC level
+The trim bench requires the impulse's lead samples to lie within 0.6 mV of
+the every-tap-low DC level, to show that both come from one mismatch draw.
+On the circuits of this revision every run is refused, with or without the
+change above:
+
+| Run at tt | lead samples, V | every tap low at DC, V | difference, mV |
+|---|---|---|---|
+| sample 1 | -0.578582 | -0.579217 | 0.635 |
+| sample 2 | -0.607520 | -0.608205 | 0.685 |
+
+The transient's operating point equals the every-tap-low point to 11
+digits in both runs. In a run without mismatch the held level moves by
+0.673 mV at the second falling clock edge and then stays within 1 uV, so the
+difference is the clocked circuit's own level, about 0.11% below DC, and not
+another draw. The
+check is left as it is, so the fullscale and fit rows give no figure until
+this is resolved. With the check skipped, the same records give:
+
+| Run at tt | fit, % of largest tap | before trim, V | code | after trim, V |
+|---|---|---|---|---|
+| sample 1 | 0.162 | 0.5904 | 8 | 0.5989 |
+| sample 2 | 0.141 | 0.6111 | 6 | 0.6025 |
+
 ## Layout
 
 The unit array is drawn by `layout/unit_array.py` with gdstk (`make gds`,
