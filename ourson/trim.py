@@ -174,10 +174,10 @@ TRIM_VDD_V = 1.8
 SELECT = np.array([0, 1])      # every tap low, every tap high
 OUTPUT_RANGE_V = (-1e-3, 0.7)  # the side with every tap off rests on its load at 0 V
 COMMON_RANGE_V = (0.45, 0.75)  # outp + outn, the whole array current in the loads
-LOAD_RANGE_OHM = (1.6e3, 3.6e3) # a 2.4 kOhm load over the resistor corners, with room
-# Every tap high and every tap low carry the same array current. A DC point that
-# lands on a false solution breaks that (29% more current with every tap high at
-# tt without mismatch, where 4 ppm is normal).
+LOAD_RANGE_OHM = (1.6e3, 3.6e3)  # a 2.4 kOhm load over the resistor corners, with room
+# Every tap high and every tap low carry the same array current, within 4 ppm at
+# tt. A DC point on a false solution breaks that: one with every tap high, met
+# while every tap input shared one drive source, carried 29% more.
 ARRAY_TOLERANCE = 5e-4
 CLOCK_LOW_FRACTION = 0.1
 SUPPLY_TOLERANCE_V = 1e-3
