@@ -78,8 +78,9 @@ def circuit(folder, header, netlist):
         "cnextp outp 0 2p",
         "cnextn outn 0 2p",
         "",
-        "* KLU as in the stream bench, where it halved the run time with the same samples",
-        ".options klu",
+        "* KLU and a charge tolerance of 1 pC as in the stream bench, which halve the run",
+        "* time there and moved its samples by 4e-3 % of full scale",
+        ".options klu chgtol=1e-12",
         ".save " + " ".join(VECTORS.values()),
     ]
     return lines
