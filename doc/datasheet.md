@@ -21,6 +21,13 @@ comes from the tt stream of the sign-off run named under Results.
 - The latches open on the falling edge and every switch moves together, half
   a period after the delay line has settled. One output sample is the voltage
   just before the next falling edge.
+- For 4 ns after each falling edge every tap keeps both of its switches on
+  (the merge pulse), so each tap drops the same charge into the switch rail on
+  every clock whatever its data. Its current splits evenly between the outputs
+  meanwhile, so the output returns part way toward zero at the start of every
+  clock. This is the same on every clock and costs no linearity, but the
+  in-band gain is that of the clock-period mean, about 1.7% below the DC full
+  scale (stream bench figure mean_gain).
 - After reset every tap sits on outn, so the output starts at -0.6 V.
 - The trim code is chosen once at 27 C and 1.8 V and held at every corner.
   FS(code) = 0.6 V * (1 + (code - 7)/70), so code 7 is nominal, code 0 gives
