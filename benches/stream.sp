@@ -60,11 +60,11 @@ cnextp outp 0 2p
 cnextn outn 0 2p
 
 * KLU halves the run time here against the default solver, with the same samples
-* to 1e-4 % of full scale on a 1.5 us check. A charge tolerance of 1 pC, a hundred
-* times the default, halves the iterations. On a 2.6 us check at tt it moved the
-* samples by 4e-3 % of full scale and the clock-period means by 0.24%, because the
-* merge pulse then has fewer points.
-.options klu chgtol=1e-12
+* to 1e-4 % of full scale on a 1.5 us check. A charge tolerance of 0.1 pC, ten times
+* the default, takes a quarter of the iterations away, and on a 2.6 us check at tt it
+* moved the samples by 1.3e-3 % of full scale. The filtered gate lines float, and they
+* integrate the error that the tolerance allows, so it is not raised further.
+.options klu chgtol=1e-13
 .save v(outp) v(outn) v(vdd) i(vsupply) v(line_clk) v(d0)
 .save @r.xdut.rfeedarray[i] @r.xdut.rfeedbias[i] @r.xdut.rfeedtaps[i] @r.xdut.rfeedclock[i]
 

@@ -78,9 +78,9 @@ def circuit(folder, header, netlist):
         "cnextp outp 0 2p",
         "cnextn outn 0 2p",
         "",
-        "* KLU and a charge tolerance of 1 pC as in the stream bench, which halve the run",
-        "* time there and moved its samples by 4e-3 % of full scale",
-        ".options klu chgtol=1e-12",
+        "* KLU and a charge tolerance of 0.1 pC as in the stream bench. At 1 pC the floating",
+        "* gate lines drifted through the record, and the fit at ss_cold rose from 0.17% to 0.48%.",
+        ".options klu chgtol=1e-13",
         ".save " + " ".join(VECTORS.values()),
     ]
     return lines

@@ -84,19 +84,23 @@ Run the whole-circuit stream at the typical corner and print its figures:
 
     make stream
 
-It prints error_pct, first_error_pct, power_mw and hold_margin_ns. Until the
-behavioural model exists the agreement row of the same bench is reported as
-not measured, so the command ends with a non-zero status after printing.
+It prints error_pct, first_error_pct, residual_pct, sample_gain, mean_gain,
+power_mw, hold_margin_ns and the supply current of each block group. Until
+the behavioural model exists the agreement row of the same bench is reported
+as not measured, so the command ends with a non-zero status after printing.
 
 Run the tests (pytest, then `signoff run` on every configuration in `signoff/`):
 
     make check
 
-`signoff run` takes about 20 minutes on 8 cores, most of it in the 18 runs
-of the trim procedure and the three whole-circuit streams. Both commands build
-what they need first (a Python venv with numpy, scipy, pytest and
-matplotlib, the Verilator library of the delay line, the stream's stimulus).
-`make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner.
+Both commands build what they need first (a Python venv with numpy, scipy,
+pytest, matplotlib and gdstk, the Verilator library of the delay line, the
+stream's stimulus, the drawn unit array and its merged extraction).
+`make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner. Two longer
+runs are make targets outside CI, whose results are recorded in `doc/`:
+`make mismatch` (thirty trim draws at tt, `doc/mismatch.md`) and
+`make crossings` (each block's shortest bench at the crossings of the
+specification's ranges, `doc/crossings.md`).
 
 ## Layout of the repository
 

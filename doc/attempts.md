@@ -108,7 +108,9 @@ on the committed cells of each step. The 10 ns pulse of attempt 5 cost 11% of
 in-band gain (design notes, "The merge pulse cost in-band gain"), so the pulse
 was cut to 4 ns. At ff_hot the short pulse left the two mid nodes of a tap
 apart when it ended, by an amount that depended on which side had been on, and
-attempt 7 missed by a factor of ten. Attempt 9 meets the row at every corner.
+attempt 7 missed by a factor of ten. Attempt 9 meets the row at every corner. The deck then went from 8 clocks to
+6 to save a quarter of its CPU time, and ff_hot gave 6.3 uV in place of 5.7 uV,
+with the change between the last two samples still added to the figure.
 The held-against-DC column of attempts 8 and 9 comes from 6-clock scratch runs
 of the held code at tt with its DC operating point. Attempts 6 to 9 took 9 to 13 minutes of CPU a corner, the higher
 figures with five runs sharing the machine.

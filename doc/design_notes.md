@@ -307,6 +307,19 @@ and a 10 ns print step instead of 1 ns (the time step still follows the
 edges), halved the run time. On a 1.5 us check at ff_hot the output samples
 moved by less than 1e-4 % of full scale.
 
+### A loose charge tolerance drifted the floating gate lines
+The merge pulse doubled the run time of the stream and trim benches, and a
+larger charge tolerance was tried to win it back. On a 2.6 us stream check at
+tt, 1 pC (a hundred times the default) halved the iterations and moved the
+samples by only 4e-3 % of full scale. In the trim bench at ss_cold the same
+setting made the fitted taps fall steadily along the record, and the fit
+error of one draw rose from 0.15% to 0.48% of the largest tap. The filtered
+gate lines and the regulator's filtered reference float in the audio band,
+so they integrate whatever charge error the tolerance lets through. Both
+benches now run at 0.1 pC, which gives 0.19% and 0.26% on the same two draws
+at ss_cold for a quarter less CPU than the default (407 and 412 s against
+506 and 514 s).
+
 ### d_cosim vector order
 The first delay-line wrapper took its clock from bit 0 of the input vector,
 and the outputs came out reversed. d_cosim maps the first node of a vector to
@@ -372,26 +385,23 @@ as in the 34-point sweep, and both points converge by gmin stepping.
 ### Clocked level against the DC level
 The trim bench requires the impulse's lead samples to lie within 0.6 mV of
 the every-tap-low DC level, to show that both come from one mismatch draw.
-On the circuits of this revision every run is refused, with or without the
-change above:
+Before the mid clamps every run at tt was refused:
 
-| Run at tt | lead samples, V | every tap low at DC, V | difference, mV |
+| Run at tt, before the mid clamps | lead samples, V | every tap low at DC, V | difference, mV |
 |---|---|---|---|
 | sample 1 | -0.578582 | -0.579217 | 0.635 |
 | sample 2 | -0.607520 | -0.608205 | 0.685 |
 
 The transient's operating point equals the every-tap-low point to 11
-digits in both runs. In a run without mismatch the held level moves by
-0.673 mV at the second falling clock edge and then stays within 1 uV, so the
-difference is the clocked circuit's own level, about 0.11% below DC, and not
-another draw. The
-check is left as it is, so the fullscale and fit rows give no figure until
-this is resolved. With the check skipped, the same records give:
-
-| Run at tt | fit, % of largest tap | before trim, V | code | after trim, V |
-|---|---|---|---|---|
-| sample 1 | 0.162 | 0.5904 | 8 | 0.5989 |
-| sample 2 | 0.141 | 0.6111 | 6 | 0.6025 |
+digits in both runs. In a run without mismatch the held level moved by
+0.673 mV at the second falling clock edge and then stayed within 1 uV, so the
+difference was the clocked circuit's own level, about 0.11% below DC, and not
+another draw. Its cause was the off side's mid node (see "The off side's mid
+node bled into its output"). With the clamps and the equalizer the same
+check passes with 0.34 to 0.46 mV (`signoff sim signoff/ourson_taps.toml trim
+--corner C --samples 2`, tt and ff_hot). The rest of the difference is the
+slow end of the output's recovery from each merge pulse, and it leaves about
+a quarter of the check's margin.
 
 ## Layout
 
