@@ -69,11 +69,12 @@ stream:
 
 # CORNER CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges,
-# outside CI. Results are recorded by hand in doc/crossings.md.
+# outside CI. Results are recorded by hand in doc/crossings.md. A missed row at a
+# crossing ends the first sim with an error, and the array's run must still follow.
 CROSSINGS := ss_cold_1v89,ff_hot_1v71,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot
 JOBS ?= 2
 crossings: all
-	$(RUN) signoff sim crossings/ourson_taps.toml loop startup noise toggle rails stream \
+	-$(RUN) signoff sim crossings/ourson_taps.toml loop startup noise toggle rails stream \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/ourson_taps
 	$(RUN) signoff sim crossings/unit_array.toml array --corner $(CROSSINGS) -j $(JOBS) \
 		--out build/crossings/unit_array

@@ -1,0 +1,91 @@
+# Corner crossings
+
+We ran each block's shortest bench once at the crossings that the
+specification's ranges allow, outside CI:
+
+    make crossings JOBS=5
+
+which runs
+
+    signoff sim crossings/ourson_taps.toml loop startup noise toggle rails stream \
+        --corner ss_cold_1v89,ff_hot_1v71,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot \
+        --samples 0 -j 5 --out build/crossings/ourson_taps
+    signoff sim crossings/unit_array.toml array --corner (the same six) -j 6 \
+        --out build/crossings/unit_array
+
+The circuits were those of commit 70fada0, the same as now. The stream bench
+then ran at a charge tolerance of 1 pC, which commit 0f89cb6 lowered to 0.1 pC. The whole
+circuit is the schematic with the extracted unit array. Mismatch rows were left
+out (`--samples 0`), so the trim bench did not run.
+
+| Crossing | Process | Supply, V | Temperature, C | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_1v89 | ss | 1.89 | -40 | high |
+| ff_hot_1v71 | ff | 1.71 | 85 | low |
+| ss_lowrc_cold | ss | 1.71 | -40 | low |
+| ss_lowrc_hot | ss | 1.71 | 85 | low |
+| ff_highrc_cold | ff | 1.89 | -40 | high |
+| ff_highrc_hot | ff | 1.89 | 85 | high |
+
+## Results
+
+| Bench | Figure | Limit | ss_cold_1v89 | ff_hot_1v71 | ss_lowrc_cold | ss_lowrc_hot | ff_highrc_cold | ff_highrc_hot |
+|---|---|---|---|---|---|---|---|---|
+| loop | phase_margin_deg | at least 60 | 75.1 | 68.1 | 69.0 | 67.7 | 75.6 | 74.3 |
+| loop | headroom_mv | at least 50 (project) | 57.6 | -0.704 | 20.3 | -32.0 | 94.1 | 54.1 |
+| loop | chain_error_pct | (reported) | 0.0123 | 0.0847 | 0.01 | 0.0558 | 0.0243 | 0.0752 |
+| startup | settle_us | at most 2 | 1.84 | 0.62 | 1.08 | 1.98 | 1.76 | 1.96 |
+| startup | bypass_step_pct | -0.1 to 0.1 (project) | -0.0767 | 0.0879 | -0.000921 | -0.369 | -0.145 | -0.106 |
+| noise | below_fs_db | at least 94 | 103.3 | 104.1 | 104.9 | 104.5 | 103.0 | 102.6 |
+| noise | fullscale_below_fs_db | at least 94 (project) | 98.8 | 96.4 | 95.6 | 91.3 | 99.3 | 100.0 |
+| noise | leakage_shift_pct | -0.1 to 0.1 (project) | 0.00317 | 1.32e-05 | 0.0182 | 0.015 | 0.00567 | -1.33e-05 |
+| toggle | difference_uv | at most 10 (project) | 1.20 | 4.20 | 1.50 | 1.40 | 5.00 | 14.1 |
+| rails | phase_margin_deg | at least 60 | refused | 65.2 | refused | refused | refused | 64.2 |
+| stream | error_pct | at most 1 | 0.0701 | 0.0772 | 0.104 | 0.333 | 0.0413 | 0.0433 |
+| stream | residual_pct | (reported) | 0.0141 | 0.00821 | 0.00853 | 0.00725 | 0.00964 | 0.0116 |
+| stream | mean_gain | (reported) | 0.981 | 0.965 | 0.955 | 0.933 | 0.989 | 0.975 |
+| stream | power_mw | at most 1.5 at tt | 0.828 | 0.956 | 0.951 | 0.953 | 0.817 | 0.837 |
+| stream | hold_margin_ns | at least 0.1 (project) | 0.258 | 0.518 | 0.518 | 0.527 | 0.265 | 0.26 |
+
+The drawn array's own bench (extracted, six mismatch samples at each crossing)
+gives a worst tap ratio error of 0.59% at ss_lowrc_hot, 0.64% at ff_hot_1v71
+and ff_highrc_hot, 0.83% at ss_cold_1v89 and ss_lowrc_cold, and 0.88% at
+ff_highrc_cold, against 1.5% (project row tap_ratio), in 14 CPU-minutes.
+
+The whole-circuit runs took 257 CPU-minutes in all, five at a time (stream 15 to 26 minutes
+a crossing, toggle 7 to 9, loop 5 to 14, noise 3 to 7).
+
+## Misses
+
+Every miss below is listed in `signoff/pending`. None was mended in this
+revision.
+
+- **Headroom of the array's unit cascode.** With every tap on outp and vref
+  raised to 0.62 V, the cascode of tap 10's units (xarray.xc10) leaves
+  saturation at 1.71 V with low resistors: -0.7 mV at ff_hot_1v71, 20 mV at
+  ss_lowrc_cold and -32 mV at ss_lowrc_hot. The tail level is held a fixed
+  drop below vdd by a unit current through res_high_po, and with low
+  resistors the array current and the units' Vdsat both rise. The switch's
+  own margin at ss_lowrc_hot is 47 mV, so there is no room to move the tail
+  level down without taking it from the switch.
+- **Full-scale noise at ss_lowrc_hot**, 91.3 dB below full scale against 94.
+  The mid-scale noise row holds (104.5 dB).
+- **The step that the bypass leaves** is -0.37% at ss_lowrc_hot, -0.15% at
+  ff_highrc_cold and -0.11% at ff_highrc_hot against 0.1%. The cause was
+  not analysed in this revision.
+- **Toggle** gives 14.1 uV at ff_highrc_hot against 10 uV, with 5.0 uV at
+  ff_highrc_cold. The pulse is a starved inverter, so it is at its shortest
+  with fast devices at 1.89 V, and the attempts at ff_hot showed that a short
+  pulse leaves the two sides of a tap apart.
+- **Rails.** At ss_cold_1v89, ss_lowrc_cold, ss_lowrc_hot and ff_highrc_cold
+  the rails bench refuses its own loop break, because opening the loop moved
+  vlow by 1.1 to 11.5 mV (the bench allows 1 mV), so it prints no margin. The
+  loop gain there is 31 to 32 dB with a crossover of 20 to 25 MHz, and the two
+  crossings that gave a figure show 64 and 65 degrees.
+- Start-up at ss_lowrc_hot takes 1.98 us against 2 us, which meets the row
+  with 1% to spare.
+
+The in-band gain (mean_gain, the clock-period mean against the ideal FIR)
+spans 0.933 to 0.989 over the crossings, because the merge pulse's length
+follows the process, supply and temperature. The full-scale row, which reads
+DC points, does not see it.
