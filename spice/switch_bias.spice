@@ -26,7 +26,7 @@ xswitch replica replica level level sky130_fd_pr__pfet_01v8_lvt w=0.46 l=0.5 nf=
 xcascode cascref cascref target level sky130_fd_pr__pfet_01v8_lvt w=0.85 l=1 nf=1 ad=0.25 as=0.25 pd=2.28 ps=2.28 m=1 mult=1  ; tap cascode unit, gm/ID 10 at L 1, table pfet_01v8_lvt
 
 * NMOS SINKS
-xnref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=12 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 m=1 mult=1  ; weak inversion, low Vdsat so vcasc can sit near ground, large because its flicker noise reaches every sink
+xnref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=6 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=1 mult=1  ; weak inversion, low Vdsat so vcasc can sit near ground, the same W and L as every sink so the ratios hold
 xnswitch replica nbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=6 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=1 mult=1
 xncascode cascref nbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=6 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=2 mult=2
 
