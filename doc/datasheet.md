@@ -92,23 +92,31 @@ The block currents are estimates from the scratch block runs made while
 sizing, which are not committed. The total is the stream bench's figure from
 the run named above.
 
-## Known limits of the first cut
+## Known limits
 
-- The fit of the tap steps misses its 0.5% limit by up to 0.05% of the
-  largest tap. While a single 1 walks through the taps, the output common mode
-  rises by about 0.4 mV and recovers over about 4 clocks, because the drivers
-  pump vlow. `doc/attempts.md` keeps the record.
-- Before trim, full scale spreads from 0.556 to 0.626 V over six mismatch
-  samples, and trim codes 4 to 13 are used. Most of the spread is op-amp
-  offset: the degenerated input stage (200 kOhm between split 3 uA tails)
-  turns tail and mirror current mismatch into input offset. The trim range of
-  -10% to +11.4% still covers it, with little room left at the low end.
-
-- The schematic carries estimated wiring (2 fF per unit on each tail, 0.2 pF
-  per output, 1 pF per gate line). The unit array is not drawn yet, so no
-  figure here is from an extracted layout.
-- Noise is an estimate from .noise at a static mid-scale code with the
-  latches transparent. ngspice has no periodic noise analysis.
+- The in-band gain is that of the clock-period mean, because of the merge
+  pulse, and it follows the pulse's length over process, supply and
+  temperature. The stream bench gives a mean gain of 0.933 to 0.989 of the DC
+  full scale over the corner crossings (`doc/crossings.md`). The full-scale
+  row reads DC points and does not see it, and trim at 27 C cannot correct it.
+- At the crossings of the ranges, with 1.71 V and low resistors, the unit
+  cascode of the largest tap leaves saturation at full scale, the full-scale
+  noise reaches 91.3 dB below full scale at ss_lowrc_hot, the bypass leaves a
+  step of up to 0.37%, and at fast, hot and 1.89 V the toggle bench gives
+  14.1 uV. `doc/crossings.md` has the figures and `signoff/pending` lists
+  them.
+- The bypass of the gate-line filters opens 10 to 30 us after the supply
+  reaches 1.71 V on a timer started by the bias's kick, not by a check that
+  the loop has settled.
+- The kit's MOS models here have gate tunnelling off (igcmod and igbmod are
+  0), so the filtered lines' shift at 85 C counts junction leakage alone.
+- Noise is an estimate from .noise at static codes with the latches
+  transparent. ngspice has no periodic noise analysis.
+- The thirty-draw record of the untrimmed full scale (`doc/mismatch.md`) was
+  run on commit 9546aab, before the switch drive and the switch rails changed.
+  Those changes do not touch the op-amp, the trim chain or the array, but the
+  kit draws mismatch in netlist order, so a draw of that record is not the
+  draw of the same number today.
 - The behavioural model (SNDR, stopband over mismatch, agreement with the
   transistors), the delay line's own bench and its OpenROAD flow are not built
   yet. `signoff/pending` lists them.
