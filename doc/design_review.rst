@@ -144,7 +144,7 @@ work that will.
        its data. The vlow regulator is faster and carries a standing current,
        vcasc has a follower, and the mid node of the side that is off is
        clamped, so both rails and both mid nodes start every clock from the
-       same state. The pulse costs about 2% of in-band gain, the same on
+       same state. The pulse costs about 3% of in-band gain, the same on
        every clock.
      - ``toggle`` bench (project row ``toggle``, at most 10 uV at every
        corner); ``rails`` bench (project row ``rail_stability``, the vlow
@@ -188,8 +188,12 @@ work that will.
        needs anyway, in place of a sweep of 34 points. The whole circuit
        simulates the array's own extraction with each group's parallel units
        merged, because the flat extraction took a trim run to 627 to 761 s.
+       The merge pulse then doubled the time step count of every clocked
+       transient. Stream and trim run at a charge tolerance of 0.1 pC and
+       the toggle deck over 6 clocks, and the whole run still takes about
+       260 CPU-minutes, so the budget of 180 is open.
      - The README's table of CPU time for every bench, taken from the
-       sign-off run that made its figures.
+       sign-off run that made its figures; the pending list.
 
 Not reached by the reviewers: the op-amp's phase margin with the gate line as
 its load, the vcas bias, latch metastability at reset release, the extraction

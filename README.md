@@ -54,30 +54,62 @@ pins. The delay line (`rtl/delay_line.sv`) drives them.
 
 ## Results
 
-Figures from the `signoff run` of commit 531b0f4 (CI set-up, schematic with
-estimated wiring, no layout extracted). Worst over mismatch where samples are
-listed. The model, logic and flow rows are not built yet and are listed in
-`signoff/pending`.
+Figures from the `signoff run` of commit cdfb770 in CI's set-up (schematic
+blocks with the extracted unit array, estimated wiring elsewhere). Worst over
+mismatch where samples are listed. The model, logic and flow rows are not
+built yet and are listed in `signoff/pending` with the corner crossings that
+miss a row (`doc/crossings.md`).
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| stream: worst sample against the ideal FIR, % of 0.6 V | at most 1 | 0.294 | 0.504 | 0.229 | met |
-| stream: first sample after reset, % of 0.6 V | (reported) | 0.062 | 0.086 | 0.049 | reported |
-| power over the stream, delay line excluded, mW | at most 1.5 at tt | 0.642 | 0.546 | 0.778 | met |
-| full scale after trim, 6 mismatch samples, V | 0.582 to 0.618 | 0.5966 to 0.6029 | 0.5948 to 0.6031 | 0.5976 to 0.6031 | met |
-| full scale before trim, 6 samples, V | (reported) | 0.556 to 0.626 | 0.556 to 0.626 | 0.556 to 0.625 | reported |
-| trim code chosen at 27 C and 1.8 V, samples 1 to 6 | (reported) | 13 8 6 11 4 5 | 13 8 6 11 4 5 | 13 8 6 11 4 5 | reported |
-| fit against DC steps, 6 samples, % of largest tap | at most 0.5 | 0.528 | 0.553 | 0.511 | **unmet** |
-| in-band noise at mid-scale, dB below full scale (.noise estimate) | at least 94 (stretch 100) | 103.6 | 103.4 | 104.0 | met, stretch met |
-| in-band noise at mid-scale, uV rms | (reported) | 2.79 | 2.86 | 2.67 | reported |
-| V-to-I loop phase margin, worse of codes 0 and 15, deg | at least 60 | 71.0 | 68.3 | 72.1 | met |
-| chain current at code 7 against vref over the sense resistance, % | (reported) | -0.041 | -0.070 | -0.019 | reported |
-| bias start-up from the supply at 1.71 V, us | at most 2 | 1.12 | 0.63 | 1.53 | met |
-| start-up reference t0 = 10 us * 1.71 / vdd, us; vbp settled after t0, us | (reported) | 9.50; -1.03 | 10.00; -0.12 | 9.05; -1.40 | reported |
-| headroom, smallest Vds - Vdsat, mV | at least 50 (project) | 69.8 | 70.6 | 64.6 | met |
-| latch hold margin at the kit flip-flop's least clock-to-q, ns | at least 0.1 (project) | 0.36 | 0.53 | 0.27 | met |
-| stopband, SNDR, model agreement | 45 dB, 88 dB, 0.5% | | | | not built |
-| delay line bench, reset test, flow slack and routing | | | | | not built |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| stream: worst sample against the ideal FIR, % of 0.6 V | at most 1 | 0.061 | 0.081 | 0.032 |
+| stream: first sample after reset, % of 0.6 V | (reported) | 0.060 | 0.081 | 0.008 |
+| stream: rms residual after gain and offset, % of 0.6 V | (reported) | 0.0069 | 0.0098 | 0.0102 |
+| stream: gain of the samples; of the clock-period means | (reported) | 0.9995; 0.9693 | 0.9995; 0.9663 | 1.0000; 0.9709 |
+| power over the stream, delay line excluded, mW | at most 1.5 at tt | 0.877 | 0.735 | 1.079 |
+| full scale after trim, 6 mismatch samples, extracted array, V | 0.582 to 0.618 | 0.5980 to 0.6021 | 0.5977 to 0.6022 | 0.5982 to 0.6020 |
+| full scale before trim, 6 samples, V | (reported) | 0.5921 to 0.6109 | 0.5921 to 0.6108 | 0.5922 to 0.6110 |
+| trim code chosen at 27 C and 1.8 V, samples 1 to 6 | (reported) | 7 6 8 6 7 6 | 7 6 8 6 7 6 | 7 6 8 6 7 6 |
+| fit of the impulse against the DC tap currents, 6 samples, % of largest tap | at most 0.5 | 0.096 | 0.197 | 0.139 |
+| in-band noise at mid-scale, dB below full scale (.noise estimate) | at least 94 (stretch 100) | 103.7 | 103.4 | 104.0 |
+| in-band noise with every tap on outp, dB below full scale | at least 94 (project) | 100.8 | 100.0 | 101.0 |
+| full-scale shift from leakage across the gate-line filter, % | within 0.1 (project) | 1.9e-05 | 0.00019 | 0.00018 |
+| V-to-I loop phase margin, worse of codes 0 and 15, deg | at least 60 | 71.5 | 74.5 | 68.7 |
+| V-to-I loop phase margin with the filters bypassed, deg | (reported) | 60.9 | 62.6 | 58.7 |
+| vlow regulator phase margin, worse of 0 and 8 uA, deg | at least 60 (project) | 72.5 | 76.7 | 67.7 |
+| bias start-up from the supply at 1.71 V, us | at most 2 | 1.28 | 0.94 | 1.67 |
+| step when the filter bypass opens, % of full scale | within 0.1 (project) | -0.050 | -0.032 | -0.090 |
+| headroom, smallest Vds - Vdsat, mV | at least 50 (project) | 69.7 | 72.2 | 64.6 |
+| toggle: 218 units toggling against the code held, uV | at most 10 (project) | 1.9 | 4.0 | 1.5 |
+| latch hold margin at the kit flip-flop's least clock-to-q, ns | at least 0.1 (project) | 0.37 | 0.52 | 0.26 |
+
+The drawn unit array (`signoff/unit_array.toml`) has its own row, the worst
+tap current against its coefficient times the reference stack's current over
+49, on the extracted netlist with six mismatch samples at each corner: 0.83% at worst against its limit of 1.5%.
+
+The drawn unit array takes 21943 um2 (unit_array.area_um2, 151.25 by 145.08 um), with DRC, LVS and extraction passed in the same run.
+
+## CPU time
+
+CPU time of every bench in that run, from the trim bench's own ngspice
+figures and, for the other benches, the wall time of each single-threaded run
+while eight ran at once, which bounds its CPU time from above.
+
+| Bench | Runs | CPU s a run | CPU minutes |
+|---|---|---|---|
+| loop | 3 | 305 to 573 | 22.0 |
+| noise | 3 | 170 to 355 | 14.5 |
+| rails | 3 | 97 to 111 | 5.2 |
+| startup | 3 | 152 to 192 | 8.5 |
+| stream | 3 | 1103 to 1261 | 59.2 |
+| toggle | 3 | 419 to 490 | 22.7 |
+| trim | 18 | 306 to 396 | 106.5 |
+
+The benches come to 238.5 CPU-minutes, and the whole `make check`,
+with the build, the tests, the planted faults and the drawn array's own run,
+to 255 CPU-minutes (45 minutes on 8 cores). That is over the
+project's budget of 180 CPU-minutes for CI, and `signoff/pending` lists it.
+The merge pulse doubled the time steps of every clocked transient.
 
 ## Running it
 

@@ -73,6 +73,20 @@ to 0.3 mV. The drivers pump vlow by about 15 mV, and the tails follow it. The
 next attempt is a stiffer vlow (more decoupling or a faster regulator), aiming
 at under 0.15 mV of baseline movement.
 
+| Attempt | Change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 2, samples 1 and 2 | merge pulse, mid clamps and equalizer, reference steps from the tap currents at two DC points, charge tolerance 1 pC | 0.156, 0.257 | 0.483, 0.209 | 0.132, 0.124 |
+| 3, samples 1 and 2 | as 2 at the default charge tolerance (0.01 pC) | | 0.153, 0.171 | |
+| 4, samples 1 and 2 | as 2 at 0.1 pC | | 0.194, 0.259 | |
+| 4, worst of samples 1 to 6 | as 4, CI's sign-off run of commit cdfb770 | 0.096 | 0.197 | 0.139 |
+
+Attempts 2 to 4 ran `signoff sim signoff/ourson_taps.toml trim --corner C
+--samples 2`. The kit draws mismatch in netlist order, so the samples of one
+attempt are not the draws of the same number in another after the netlist
+changed. At 1 pC the fitted taps fell steadily along the impulse record at
+ss_cold, because the floating gate lines integrate the charge error that the
+tolerance allows (design notes). The row is met at every corner.
+
 ## toggle (project row, 10 uV)
 
 | Attempt | Change | tt | ss_cold | ff_hot | held output against DC, tt |

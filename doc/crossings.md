@@ -13,8 +13,14 @@ which runs
     signoff sim crossings/unit_array.toml array --corner (the same six) -j 6 \
         --out build/crossings/unit_array
 
-The circuits were those of commit 70fada0, the same as now. The stream bench
-then ran at a charge tolerance of 1 pC, which commit 0f89cb6 lowered to 0.1 pC. The whole
+The circuits were those of commit 70fada0. The stream bench then ran at a
+charge tolerance of 1 pC, which commit 0f89cb6 lowered to 0.1 pC. The nbias
+diode of the switch rails was then W 18, L 12, and the next full run showed
+that it cost about 45 mV of headroom at tt and ff_hot and pushed the bypass
+step at ff_hot to -0.11% (design notes, "A longer nbias diode moved the tail
+level"). Commit f3fb168 set it back to the sinks' W 9, L 6. The headroom and
+bypass-step figures below are therefore from the earlier diode, and the
+crossings have not been rerun since. The whole
 circuit is the schematic with the extracted unit array. Mismatch rows were left
 out (`--samples 0`), so the trim bench did not run.
 

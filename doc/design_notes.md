@@ -147,6 +147,16 @@ replica through a copy of the gate-line filter onto 20 pF, so the sinks'
 noise stays below about 1 Hz. The noise bench gives 98.2 dB at tt and 98.1 dB
 at ff_hot.
 
+### A longer nbias diode moved the tail level
+With the diode at L 12 and the sinks at L 6, the sinks' weak-inversion
+currents no longer followed the diode's in the ratio of their widths, and
+the level that stands for the tail moved. In the first full run after that
+change the headroom row gave 26.7 mV at tt and 13.5 mV at ff_hot, both at the
+cascode of tap 10's units, and the bypass left a step of -0.111% at ff_hot.
+The diode is now W 9, L 6, as every sink. With the replica filter in place its
+noise no longer reaches the band, and at ff_hot the headroom is 64.6 mV, the
+bypass step -0.090% and the full-scale noise 101.0 dB.
+
 ## Tap and switch rails
 
 ### Switch gates crossed high
