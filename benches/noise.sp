@@ -199,6 +199,8 @@ let noise_uv = 1e6 * onoise_total
 let below = 20 * log10((abs($full_scale) + 1e-9) / sqrt(2) / total)
 echo "noise_uv = $&noise_uv"
 echo "below_fs_db = $&below"
+setplot previous
+wrdata midscale_density.txt onoise_spectrum
 
 * FULL-SCALE OPERATING POINT
 foreach index 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
@@ -246,6 +248,8 @@ let noise_uv = 1e6 * onoise_total
 let below = 20 * log10((abs($full_scale) + 1e-9) / sqrt(2) / total)
 echo "fullscale_noise_uv = $&noise_uv"
 echo "fullscale_below_fs_db = $&below"
+setplot previous
+wrdata fullscale_density.txt onoise_spectrum
 .endc
 
 .end

@@ -77,6 +77,8 @@ echo "t0_us = $&t0_us"
 * its settle time is printed as the run's length after t0, a lower bound that
 * fails the row.
 let differential = v(outp) - v(outn)
+wrdata startup_output.txt differential
+wrdata startup_supply.txt v(vdd)
 let final = differential[length(differential) - 1]
 let run_end = time[length(time) - 1]
 echo "final differential $&final V"
