@@ -11,7 +11,7 @@ DIN := build/stream/din.txt
 GDS := build/gds/unit_array.gds
 EXTRACTED := build/extracted/unit_array_merged.spice
 
-.PHONY: all venv test check signoff stream sim mismatch plots coefficients gmid stimulus gds placement crossings clean
+.PHONY: all venv test check signoff stream sim logic flow mismatch plots coefficients gmid stimulus gds placement crossings clean
 
 all: $(COSIM) $(DIN) $(GDS) $(EXTRACTED)
 
@@ -66,6 +66,15 @@ sim: all
 
 stream:
 	$(MAKE) sim BENCH=stream CORNER=$(CORNER)
+
+# DELAY LINE
+# Neither needs the analog build. The flow runs OpenROAD-flow-scripts from
+# $FLOW_HOME in the bench's own folder (about 2 minutes on one core).
+logic:
+	$(RUN) signoff sim $(CONFIG) logic --corner tt $(SIMFLAGS) --out build/signoff/logic
+
+flow:
+	$(RUN) signoff sim $(CONFIG) flow --corner tt $(SIMFLAGS) --out build/signoff/flow
 
 # CORNER CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges,
