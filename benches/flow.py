@@ -49,16 +49,18 @@ def path_slacks(report):
     return paths
 
 
-def worst_slacks(report, corners=CORNERS):
+def worst_slacks(report, corners=CORNERS, kinds=("max", "min")):
     """Worst setup (max) and hold (min) slack at each corner, in ns."""
     worst = {}
     for corner, kind, value in path_slacks(report):
         if corner not in corners:
             raise ValueError(f"timing report: corner {corner} is not one of {', '.join(corners)}")
+        if kind not in kinds:
+            raise ValueError(f"timing report: a {kind} path where only {', '.join(kinds)} belong")
         key = (corner, kind)
         worst[key] = min(worst.get(key, value), value)
 
-    missing = [f"{corner} {kind}" for corner in corners for kind in ("max", "min") if (corner, kind) not in worst]
+    missing = [f"{corner} {kind}" for corner in corners for kind in kinds if (corner, kind) not in worst]
     if missing:
         raise ValueError(f"timing report: no path for {', '.join(missing)}")
     return worst
@@ -111,6 +113,7 @@ def measure(work):
     unconstrained((reports / "6_check_setup.rpt").read_text())
     check_derate((results / "6_final.sdc").read_text())
     worst = worst_slacks((reports / "6_corner_slack.rpt").read_text())
+    outputs = worst_slacks((reports / "6_output_hold.rpt").read_text(), kinds=("min",))
     violations = route_violations((logs / "5_2_route.log").read_text(), (reports / "5_route_drc.rpt").read_text())
 
     figures = {}
@@ -119,6 +122,8 @@ def measure(work):
         figures[f"hold_slack_{corner}_ns"] = worst[(corner, "min")]
     figures["setup_slack_ns"] = min(worst[(corner, "max")] for corner in CORNERS)
     figures["hold_slack_ns"] = min(worst[(corner, "min")] for corner in CORNERS)
+    # margin of q beyond the 0.1 ns that the tap latches ask
+    figures["q_hold_slack_ns"] = min(outputs.values())
     figures["violations"] = violations
     return figures
 

@@ -88,3 +88,10 @@ def test_route_report_that_disagrees_or_is_cut_fails():
         flow.route_violations(log[: log.index("[INFO DRT-0198]")], "")
     with pytest.raises(ValueError, match="no antenna check"):
         flow.route_violations(log[: log.index("[INFO ANT-0002]")], "")
+
+
+def test_hold_only_report():
+    holds = "".join(block for block in blocks(REPORT) if "Path Type: min" in block)
+    assert flow.worst_slacks(holds, kinds=("min",)) == {("slow", "min"): 0.2009, ("fast", "min"): 0.1622}
+    with pytest.raises(ValueError, match="a max path"):
+        flow.worst_slacks(REPORT, kinds=("min",))
