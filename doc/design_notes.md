@@ -413,6 +413,75 @@ check passes with 0.34 to 0.46 mV (`signoff sim signoff/ourson_taps.toml trim
 slow end of the output's recovery from each merge pulse, and it leaves about
 a quarter of the check's margin.
 
+## Delay line
+
+The delay line is checked on its own RTL by two testbenches, and goes through
+the stock OpenROAD flow alone. The logic bench (`make logic`) runs both
+testbenches. The flow bench (`make flow`) runs `flow/run.sh` in its own folder
+and reads the routed block's reports.
+
+| Testbench | Simulator | Checks |
+|---|---|---|
+| `verif/delay_line_tb.sv` | Verilator | 5000 clocks of a fixed-seed stream with 16 resets asserted and released between clock edges. All 32 outputs are compared with a queue of the last 32 bits at every falling edge and 1 ns after each reset is asserted. |
+| `verif/delay_line_reset_tb.sv` | Icarus (`-g2012`) | Every q bit is checked for x or z after reset with the clock stopped, on 3 clocks in reset and on 40 clocks after release (88 checks). All 32 outputs must be unknown before reset, or the test could not see a missing one. |
+
+The bench fails when a simulator is missing, a compile or a simulation fails,
+or a summary line is missing or shows other counts of clocks and checks.
+
+The flow runs at two Liberty corners, slow (ss, 100 C, 1.60 V) and fast (ff,
+-40 C, 1.95 V), with a 5% derate early and late in the SDC and a hold repair
+margin of 0.1 ns, on a die of 60 by 60 um. The SDC holds:
+- clk at 81.380 ns;
+- din and rst_n as outputs of registers on the same clock, 0.1 to 10 ns after
+  the edge;
+- every q with a minimum output delay of -0.1 ns, so q must change at least
+  0.1 ns after the rising edge at the block's clk port, where the tap latches
+  close (design review R11);
+- every q with a maximum output delay that leaves it settled 10 ns before the
+  falling edge, where the latches open.
+
+Because rst_n is timed as a register output on clk, the chip must release it
+in step with clk (from a reset synchroniser), although it may assert it at
+any time.
+
+The bench takes the worst setup and hold slack of each corner from
+report_checks in the flow's final session, after extraction. It fails unless
+check_setup finds nothing unconstrained, the routed SDC still carries both
+derates, and the DRC markers left by detailed routing agree with the router's
+own count, to which antenna violations are added.
+
+| Routed block, OpenRCX parasitics | slow | fast |
+|---|---|---|
+| worst setup slack, ns | 28.40 | 29.84 |
+| worst hold slack, ns | 0.201 | 0.162 |
+| hold slack of q against its 0.1 ns, ns | 1.811 | 0.602 |
+
+The tightest hold path is the removal check of rst_n at the fast corner,
+after the flow's hold repair put a delay cell on rst_n. Detailed routing ends
+with no violation. We keep the stock timing repair after clock tree
+synthesis. The q constraint counts from the edge at the clock port, where
+the latches are clocked, and not from the mean arrival at the registers, so
+the SDC needs no second reading once the tree is built.
+
+The planted fault `tests/faults/unreset_oldest_stage.patch` narrows the reset
+to q[30:0] and leaves q[31] without one. On a patched copy the reset test
+counts 8 unknown outputs and the testbench 28 mismatches, against 0 and 0 on
+the RTL as it is. The fault has no build step and runs the logic_reset row
+alone, so the d_cosim library under build/ keeps the unpatched delay line and
+no analog bench runs under it.
+
+### Reset held low from time zero
+A reset test whose rst_n is declared low at time zero reads all 32 outputs as
+unknown in Icarus on the correct RTL, because the always_ff never sees a
+falling edge of rst_n. The reset test starts rst_n high and pulls it low at
+10 ns with the clock stopped.
+
+### Flow script quoting
+The first run of the flow bench stopped at once. An apostrophe inside the
+`${FLOW_HOME:?...}` message of `flow/run.sh` left a quote open, and bash
+exited with a syntax error, which signoff reported as a bench that gave no
+value. The message has no apostrophe now.
+
 ## Layout
 
 The unit array is drawn by `layout/unit_array.py` with gdstk (`make gds`,
