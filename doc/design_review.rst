@@ -127,8 +127,8 @@ work that will.
        corner and measures the margin from the latch clock edge to the tap
        input.
      - ``stream`` bench figure hold_margin_ns (project row
-       ``latch_hold``); the flow's hold constraint on the delay line comes
-       with the flow (pending).
+       ``latch_hold``); the flow's minimum output delay of -0.1 ns on every
+       q (row ``flow_hold``, flow bench figure q_hold_slack_ns).
    * - R12
      - Every falling switch gate dumped its charge into vlow, and the tails of
        the conducting switches followed vlow, so the gain depended on how many
