@@ -11,7 +11,7 @@ DIN := build/stream/din.txt
 GDS := build/gds/unit_array.gds
 EXTRACTED := build/extracted/unit_array_merged.spice
 
-.PHONY: all venv test check signoff stream sim mismatch plots coefficients gmid stimulus gds placement crossings clean
+.PHONY: all venv test check signoff stream sim mismatch model model-long plots coefficients gmid stimulus gds placement crossings clean
 
 all: $(COSIM) $(DIN) $(GDS) $(EXTRACTED)
 
@@ -90,6 +90,22 @@ mismatch: all
 	-$(RUN) $(MISMATCH_SIM) --out build/signoff/mismatch
 	$(RUN) $(PY) -m ourson.mismatch build/signoff/mismatch/spec/trim --samples 30 \
 		--command "$(MISMATCH_SIM)" --out doc/mismatch.md
+
+# MODEL
+# make model runs the model bench at one corner. make model-long runs the bench at tt with
+# thirty fixed-seed draws, two at a time, then plays a record of at least 2^20 clocks from the
+# nominal run's block records and writes it with every draw's stopband to doc/model.md, failures
+# too. Not part of CI: about 20 CPU-minutes. The sim's own status is ignored, because the record
+# is written whatever the rows say.
+MODEL_LONG_SIM := signoff sim $(CONFIG) model --corner tt --samples 30 -j 2
+
+model:
+	$(MAKE) sim BENCH=model CORNER=$(CORNER)
+
+model-long: all
+	-$(RUN) $(MODEL_LONG_SIM) --out build/signoff/model_long
+	$(RUN) $(PY) benches/model.py record build/signoff/model_long/spec/model --samples 30 \
+		--command "$(MODEL_LONG_SIM)" --out doc/model.md
 
 # GENERATED DATA
 # Each writes a committed file that says it is generated.

@@ -8,6 +8,7 @@ import subprocess
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from ourson import coefficients, fir, stream, trim
 
@@ -332,36 +333,43 @@ def dc_steps(folder, header, netlist, vdd, temperature):
 
 @dataclasses.dataclass
 class Density:
-    white_v2_hz: float         # S(f) = white + flicker / f, of the differential output
+    white_v2_hz: float         # S(f) = white + flicker / f + drift / f^2, of the differential output
     flicker_v2: float
+    drift_v2_hz: float
     total_v: float             # ngspice's own integral from 20 Hz to 20 kHz
 
     def at(self, frequency):
-        return self.white_v2_hz + self.flicker_v2 / np.asarray(frequency, dtype=float)
+        frequency = np.asarray(frequency, dtype=float)
+        return self.white_v2_hz + self.flicker_v2 / frequency + self.drift_v2_hz / frequency ** 2
 
     def inband_v(self, band=(20.0, 20e3)):
         low, high = band
-        return float(np.sqrt(self.white_v2_hz * (high - low) + self.flicker_v2 * np.log(high / low)))
+        return float(np.sqrt(self.white_v2_hz * (high - low) + self.flicker_v2 * np.log(high / low)
+                             + self.drift_v2_hz * (1 / low - 1 / high)))
 
 
 def fit_density(frequency, density):
-    """White and flicker parts of an output noise density in V/sqrt(Hz), by least squares on its power."""
+    """White, flicker and drift parts of an output noise density in V/sqrt(Hz), none negative.
+
+    The full-scale code carries the gate-line filters' own noise, which falls
+    as 1/f^2 above their corners below 1 Hz, so flicker alone left its 20 Hz
+    end 43% low at tt.
+    """
     frequency = fir.finite_vector(frequency, "noise frequencies")
     density = fir.finite_vector(density, "noise density")
-    if frequency.size != density.size or frequency.size < 3:
-        raise ValueError("a noise density needs at least three points")
+    if frequency.size != density.size or frequency.size < 4:
+        raise ValueError("a noise density needs at least four points")
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0) or np.any(density <= 0):
         raise ValueError("noise frequencies must rise from above 0 and densities be positive")
     power = density ** 2
-    # Relative residuals, so the flicker end does not swamp the white end.
-    basis = np.column_stack([np.ones_like(frequency), 1 / frequency]) / power[:, None]
-    white, flicker = np.linalg.lstsq(basis, np.ones_like(power), rcond=None)[0]
-    if white < 0 or flicker < 0:
-        white, flicker = max(white, 0.0), max(flicker, 0.0)
-    fitted = white + flicker / frequency
-    if np.max(np.abs(fitted / power - 1)) > 0.25:
-        raise ValueError("the noise density is not white plus flicker within 25% in power")
-    return float(white), float(flicker)
+    # Relative residuals, so the low end does not swamp the white end.
+    basis = np.column_stack([np.ones_like(frequency), 1 / frequency, 1 / frequency ** 2]) / power[:, None]
+    scale = np.linalg.norm(basis, axis=0)
+    white, flicker, drift = optimize.nnls(basis / scale, np.ones_like(power))[0] / scale
+    fitted = white + flicker / frequency + drift / frequency ** 2
+    if np.max(np.abs(fitted / power - 1)) > 0.1:
+        raise ValueError("the noise density is not white, flicker and drift within 10% in power")
+    return float(white), float(flicker), float(drift)
 
 
 def read_noise(folder, found):
@@ -371,9 +379,8 @@ def read_noise(folder, found):
         if frequency.size != NOISE_POINTS or abs(frequency[0] - 20) > 1e-6 or abs(frequency[-1] - 20e3) > 1e-3:
             raise ValueError(f"{code}-scale noise covers {frequency.size} points from {frequency[0]:g} "
                              f"to {frequency[-1]:g} Hz, not {NOISE_POINTS} from 20 Hz to 20 kHz")
-        white, flicker = fit_density(frequency, density)
         (total,) = need(found, [f"{code}_noise_v"])
-        densities[code] = Density(white, flicker, total)
+        densities[code] = Density(*fit_density(frequency, density), total)
     return densities
 
 

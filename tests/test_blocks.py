@@ -64,7 +64,7 @@ def test_bad_noise_record_is_refused(tmp_path, mid):
         blocks.read_noise(noise_folder(tmp_path, mid=mid), blocks.figures(log("model_log_good.log")))
 
 
-def test_noise_that_is_not_white_plus_flicker_is_refused():
+def test_noise_that_is_not_white_flicker_and_drift_is_refused():
     frequency = np.logspace(np.log10(20), np.log10(20e3), 13)
     peaked = 20e-9 * (1 + 5 * np.exp(-((np.log10(frequency) - 3) ** 2) * 8))
     with pytest.raises(ValueError):
