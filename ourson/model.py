@@ -16,6 +16,7 @@ CLOCKS_PER_TONE = round(CLOCK_HZ / TONE_HZ)     # 12288, so the tone sits on a b
 LEAD_CLOCKS = 8192             # modulator and model start-up, dropped before the spectrum
 NOISE_SEED = 20240613          # the model's own noise, fixed; mismatch comes from the circuit
 MEMORY_GRID = np.round(np.arange(0, 0.96, 0.05), 2)
+MEMORY_GAIN = 0.1
 
 
 # PARAMETERS
@@ -247,9 +248,12 @@ def fit_steering(params, bits, samples_v, means_v, skip):
     """Gains, offsets, toggle terms and transition charges from a steering record, by least squares.
 
     bits is clocks by taps, with the clock before the first holding the same
-    bits. Each memory pole of MEMORY_GRID is tried, and the one that leaves the
-    smallest residual in the samples and means together is kept. Returns the
-    parameters and the rms residual of samples and means in volts.
+    bits. Each memory pole of MEMORY_GRID is tried in rising order, and a longer
+    memory replaces a shorter one only if it lowers the rms residual of the
+    samples and means together by more than MEMORY_GAIN. The record's own
+    numerical noise (about 30 uV at a relative tolerance of 1e-4) otherwise
+    picks a long pole at random where the toggle terms are too small to show.
+    Returns the parameters and the rms residual in volts.
     """
     bits = np.asarray(bits)
     samples_v = fir.finite_vector(samples_v, "steering samples")
@@ -273,7 +277,7 @@ def fit_steering(params, bits, samples_v, means_v, skip):
         mean_fit = solve(mean_basis, means_v[kept])
         residual = np.concatenate([samples_v[kept] - sample_basis @ sample_fit, means_v[kept] - mean_basis @ mean_fit])
         score = float(np.sqrt(np.mean(residual ** 2)))
-        if best is None or score < best[0] - 1e-15:
+        if best is None or score < (1 - MEMORY_GAIN) * best[0]:
             best = (score, memory, sample_fit, mean_fit)
 
     score, memory, (sample_gain, sample_offset, toggle_sample), (mean_gain, mean_offset, toggle_mean, rise, fall) = best

@@ -219,3 +219,16 @@ def test_every_parameter_is_printed():
     found = model.ideal().figures()
     assert len(found) == 32 + len(dataclasses.fields(model.Parameters)) - 1 + 1
     assert found["tap10_ua"] == pytest.approx(1e6 * 0.6 / 2.4e3 * 23 / 490)
+
+
+def test_steering_fit_keeps_no_memory_for_noise_alone():
+    # 30 uV of noise on a record with no toggle term must not buy a long memory pole.
+    known = dataclasses.replace(model.ideal(), mean_gain=0.969, rise_charge_c=-7e-15, fall_charge_c=7e-15)
+    bits = blocks.pattern_bits()
+    rises, falls = model.activity(bits, known.units)
+    sample, mean = model.respond(known, model.level(known, bits), rises, falls)
+    noise = 30e-6 * np.random.default_rng(11).standard_normal((2, sample.size))
+    fitted, residual = model.fit_steering(model.ideal(), bits, sample + noise[0], mean + noise[1], 2)
+    assert fitted.toggle_memory == 0
+    assert 15e-6 < residual < 45e-6
+    assert abs(fitted.toggle_mean) * 218 * 0.333 < 100e-6
