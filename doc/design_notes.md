@@ -413,6 +413,52 @@ check passes with 0.34 to 0.46 mV (`signoff sim signoff/ourson_taps.toml trim
 slow end of the output's recovery from each merge pulse, and it leaves about
 a quarter of the check's margin.
 
+## Model
+
+### The clock mean follows the output level times the toggle count
+The model's steering run at tt swaps the low and high tap groups (218 units)
+on three clocks at an output of +333 mV and on three at -333 mV, with the
+centre taps held. At the sample instants the toggling clocks differ from the
+held ones by about 2 uV, as the toggle row says. Their clock-period means
+differ by +413 to +451 uV at +333 mV and by the same amount, negative, at
+-333 mV. The extra output sits between about 6 and 25 ns after the falling
+edge, just after the merge pulse, and nearly all of it is on the side at the
+lower voltage (outn at +333 mV). We have not traced it to a device yet. It
+acts as a charge per change of side that depends on the voltage of the side
+that a tap moves onto, so the error is the output level times the number of
+units that changed side.
+
+The model fits it as a relative gain of 5.8 ppm per unit toggled, with no
+memory beyond the clock. The held clocks give a mean gain of 0.9678, and with
+the average toggle count of the tone record (240 units) the fit predicts a
+mean gain of 0.9692, where the stream bench measured 0.9693 from its own
+128 clocks. Over a -3 dBFS 1 kHz tone the toggle count swings between about
+135 and 409 units with the square of the signal, so the term gives a third
+harmonic at -70.7 dBc and an SNDR of 70.6 dB at tt. At ss_cold the same run
+shows no toggle term above its numerical noise. The toggle row and the stream
+row both read the sample instants, where the output has recovered, so neither
+can see this. The circuit is not changed yet, and the sndr row stays open.
+
+### Full-scale noise falls faster than flicker
+A fit of white plus flicker noise missed the full-scale density at 20 Hz by
+43% in power. The gate-line filters' own noise falls as 1/f^2 above their
+corners below 1 Hz and shows at the low end of the band at the full-scale
+code only. The fit now has a third term in 1/f^2, and its in-band integral
+agrees with ngspice's own to 0.05% at both codes at tt.
+
+### A save list silenced .noise
+The DC points save only the outputs, the supply, the trim pins and the tap
+currents, and the save list also held for the .noise that followed, which
+then kept no onoise_total. The deck clears the list with `delete all` after
+the DC points.
+
+### The steering fit chose a long memory at random
+The steering record's clock means carry about 30 uV rms of numerical noise at
+a relative tolerance of 1e-4. At ss_cold, where the toggle term is below
+that, the fit of the memory pole chose 0.95 because it lowered the residual by
+3%, and a toggle gain of -2.4 ppm with that memory gave 78 dB. A longer memory
+now replaces a shorter one only when it lowers the residual by more than 10%.
+
 ## Layout
 
 The unit array is drawn by `layout/unit_array.py` with gdstk (`make gds`,
