@@ -129,3 +129,18 @@ The held-against-DC column of attempts 8 and 9 comes from 6-clock scratch runs
 of the held code at tt with its DC operating point. Attempts 6 to 9 took 9 to 13 minutes of CPU a corner, the higher
 figures with five runs sharing the machine.
 
+
+## sndr (limit 88 dB, model)
+
+| Attempt | Change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| first model | circuit of commit b111b73 as it stands, model with a toggle term in the clock mean | 70.6 | 95.9 | 70.2 |
+
+Figures in dB of sndr_db from `signoff sim signoff/ourson_taps.toml model
+--corner C --samples 0 -j 1`. The tt figure comes from the nominal run of
+`make model-long`, the others from their own runs. At tt and ff_hot the
+third harmonic (-70.7 and -70.3 dBc) sets the figure. It comes from the clock
+mean's gain of about 6 ppm per unit that changes side (design notes, "The clock
+mean follows the output level times the toggle count"). The sample-instant
+values give 98.7 to 98.8 dB at the same corners, where the noise sets the
+figure. No circuit change has been tried yet.
