@@ -61,6 +61,37 @@ ff_highrc_cold, against 1.5% (project row tap_ratio), in 14 CPU-minutes.
 The whole-circuit runs took 257 CPU-minutes in all, five at a time (stream 15 to 26 minutes
 a crossing, toggle 7 to 9, loop 5 to 14, noise 3 to 7).
 
+## Rerun of the misses on commit b111b73
+
+After the nbias diode went back to the sinks' size (commit f3fb168), we reran
+each bench that had missed a row, at the crossings where it had missed, on
+the circuits of commit b111b73:
+
+    signoff sim crossings/ourson_taps.toml BENCH --corner (those crossings) --samples 0 -j 2 \
+        --out build/crossings_rerun/BENCH
+
+| Bench | Figure | Limit | ss_cold_1v89 | ff_hot_1v71 | ss_lowrc_cold | ss_lowrc_hot | ff_highrc_cold | ff_highrc_hot |
+|---|---|---|---|---|---|---|---|---|
+| loop | phase_margin_deg | at least 60 | | 68.1 | 69.0 | 67.7 | | |
+| loop | headroom_mv | at least 50 (project) | | 7.8 | 37.6 | 20.7 | | |
+| startup | settle_us | at most 2 | | | | 2.002 | 1.77 | 1.86 |
+| startup | bypass_step_pct | -0.1 to 0.1 (project) | | | | -0.589 | -0.128 | -0.099 |
+| noise | below_fs_db | at least 94 | | | | 104.4 | | |
+| noise | fullscale_below_fs_db | at least 94 (project) | | | | 98.3 | | |
+| toggle | difference_uv | at most 10 (project) | | | | | 4.7 | 3.7 |
+| rails | phase_margin_deg | at least 60 | 75.7 | | refused | refused | refused | |
+
+The full-scale noise and the toggle now meet their rows at these crossings.
+The headroom is better by 17 to 53 mV, and its worst device is now the
+switch of tap 10 (xtap10.xswitchp, 7.8 mV at ff_hot_1v71), where the unit
+cascode has 50 mV. The start-up at ss_lowrc_hot now takes 2.002 us and
+misses its row by 2 ns, and the bypass step there grew to -0.59%. These
+runs took about 60 CPU-minutes, two at a time.
+
+The misses below were written for the first run and are kept as they were
+found. Those still open after the rerun are listed in `signoff/pending`
+with the rerun's figures.
+
 ## Misses
 
 Every miss below is listed in `signoff/pending`. None was mended in this
