@@ -78,6 +78,35 @@ def residual_pct(measured, ideal, full_scale=FULL_SCALE_V):
     return float(100 * np.sqrt(np.mean(residual ** 2)) / full_scale)
 
 
+def agreement_pct(measured, modelled, full_scale=FULL_SCALE_V):
+    """Rms difference between two records of the same samples, in % of full scale."""
+    measured = finite_vector(measured, "measured")
+    modelled = finite_vector(modelled, "modelled")
+    if measured.size != modelled.size:
+        raise ValueError(f"{measured.size} measured samples against {modelled.size} modelled ones")
+    if not full_scale > 0:
+        raise ValueError("full scale must be positive")
+    return float(100 * np.sqrt(np.mean((measured - modelled) ** 2)) / full_scale)
+
+
+def explained_pct(measured, modelled, ideal):
+    """Share of the measured residual's power that the modelled residual accounts for, in %.
+
+    Both residuals are what is left after each record's own least-squares gain
+    and offset against the ideal output. 100 means the model predicts the
+    residual exactly, 0 that it predicts nothing, and a negative figure that it
+    adds error of its own.
+    """
+    residuals = []
+    for record in (measured, modelled):
+        gain, offset = gain_and_offset(record, ideal)
+        residuals.append(np.asarray(record, dtype=float) - gain * np.asarray(ideal, dtype=float) - offset)
+    power = np.sum(residuals[0] ** 2)
+    if np.sqrt(power / residuals[0].size) <= 1e-12 * np.max(np.abs(ideal)):
+        raise ValueError("the measured record has no residual to explain")
+    return float(100 * (1 - np.sum((residuals[0] - residuals[1]) ** 2) / power))
+
+
 def load_samples(path):
     """Sample times and values from a wrdata file of one vector.
 

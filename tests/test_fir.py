@@ -172,3 +172,40 @@ def test_gain_and_offset_refuses_bad_input(stream):
         fir.gain_and_offset(np.r_[ideal[:-1], np.inf], ideal)
     with pytest.raises(ValueError):
         fir.gain_and_offset(ideal, np.zeros(ideal.size))
+
+
+# AGREEMENT WITH THE MODEL
+
+def test_agreement_known_answer(stream):
+    _, ideal = stream
+    offset = np.where(np.arange(ideal.size) % 2, 0.003, -0.003)
+    assert fir.agreement_pct(ideal + offset, ideal) == pytest.approx(0.5, rel=1e-9)
+    assert fir.agreement_pct(ideal, ideal + 2 * offset) == pytest.approx(1.0, rel=1e-9)
+    assert fir.agreement_pct(ideal + offset, ideal, full_scale=1.2) == pytest.approx(0.25, rel=1e-9)
+
+
+def test_agreement_refuses_bad_records(stream):
+    _, ideal = stream
+    with pytest.raises(ValueError):
+        fir.agreement_pct(ideal[:-1], ideal)
+    with pytest.raises(ValueError):
+        fir.agreement_pct(np.where(ideal > 0, np.nan, ideal), ideal)
+    with pytest.raises(ValueError):
+        fir.agreement_pct(["0.1"] * ideal.size, ideal)
+
+
+def test_explained_share(stream):
+    _, ideal = stream
+    wobble = 1e-4 * np.sin(np.arange(ideal.size))
+    measured = 0.97 * ideal + 0.002 + wobble
+    # the model's own gain and offset do not count, its residual does
+    assert fir.explained_pct(measured, 1.01 * ideal - 0.001 + wobble, ideal) == pytest.approx(100, abs=1e-6)
+    assert fir.explained_pct(measured, ideal + 0.5 * wobble, ideal) == pytest.approx(75, abs=0.5)
+    assert fir.explained_pct(measured, ideal, ideal) == pytest.approx(0, abs=1e-6)
+    assert fir.explained_pct(measured, ideal - wobble, ideal) == pytest.approx(-300, abs=2)
+
+
+def test_explained_share_refuses_a_perfect_record(stream):
+    _, ideal = stream
+    with pytest.raises(ValueError):
+        fir.explained_pct(ideal, ideal, ideal)
