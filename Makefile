@@ -134,7 +134,11 @@ placement: $(VENV)/.done
 clean:
 	rm -rf build
 
-# Datasheet plots from a finished stream run, e.g.
-# make plots STREAM=build/signoff/ourson_taps/spec/stream/tt RUN_NAME="signoff run of <commit>"
-plots: $(VENV)/.done
-	$(RUN) $(PY) -m ourson.plots $(if $(STREAM),--stream $(STREAM) --run "$(RUN_NAME)")
+# Datasheet plots from the folders of a finished sign-off run, e.g.
+# make plots RUN_NAME="signoff run of <commit>"
+# Each plot names the run in its title. The array's picture is drawn from the GDS.
+SPEC := build/signoff/ourson_taps/spec
+plots: $(VENV)/.done $(GDS)
+	$(RUN) $(PY) -m ourson.plots --run "$(RUN_NAME)" --stream $(SPEC)/stream/tt --startup $(SPEC)/startup/tt \
+		--noise $(SPEC)/noise/tt --model $(SPEC)/model/tt --draws $(wildcard $(SPEC)/model/*_sample_*)
+	cd layout && $(RUN) ../$(PY) render.py --gds ../$(GDS) --out ../doc/unit_array.png
