@@ -136,9 +136,12 @@ figures with five runs sharing the machine.
 |---|---|---|---|---|
 | first model | circuit of commit b111b73 as it stands, model with a toggle term in the clock mean | 70.6 | 95.9 | 70.2 |
 
-Figures in dB of sndr_db from `signoff sim signoff/ourson_taps.toml model
---corner C --samples 0 -j 1`. The tt figure comes from the nominal run of
-`make model-long`, the others from their own runs. At tt and ff_hot the
+Figures in dB of sndr_db from the model bench's nominal runs: tt from `make
+model-long` (`signoff sim signoff/ourson_taps.toml model --corner tt --samples
+30 -j 2`), ss_cold from `signoff sim signoff/ourson_taps.toml model --corner
+ss_cold,ff_hot --samples 2 -j 1` and ff_hot from `signoff sim
+signoff/ourson_taps.toml model --corner ff_hot --samples 0 -j 1`. The
+1056768-clock record of `make model-long` gives 70.67 dB at tt. At tt and ff_hot the
 third harmonic (-70.7 and -70.3 dBc) sets the figure. It comes from the clock
 mean's gain of about 6 ppm per unit that changes side (design notes, "The clock
 mean follows the output level times the toggle count"). The sample-instant
