@@ -12,7 +12,7 @@ to outn. U[n] is the number of units that changed side, through a one-pole memor
 
 The tap currents and the load come from the DC points, the gains, toggle terms and charges from a least-squares fit to a 20-clock steering run of the whole circuit, and the densities from .noise at the mid-scale and full-scale codes. The SNDR is read on the clock means, which the audio band sees.
 
-The runs were made by `signoff sim signoff/ourson_taps.toml model --corner tt --samples 30 -j 2` on commit e51e9ed-dirty, at tt (27 C, 1.8 V). The nominal run's block records give the parameters of a 1056768-clock record of a -3 dBFS 1 kHz tone (Hann window, tone on a bin, 8192 lead clocks dropped), and each mismatch draw's DC points give its stopband.
+The runs were made by `signoff sim signoff/ourson_taps.toml model --corner tt --samples 30 -j 2` on commit 535b6bd, at tt (27 C, 1.8 V). The nominal run's block records give the parameters of a 1056768-clock record of a -3 dBFS 1 kHz tone (Hann window, tone on a bin, 8192 lead clocks dropped), and each mismatch draw's DC points give its stopband.
 
 | Record figure | Value |
 |---|---|
