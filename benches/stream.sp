@@ -68,7 +68,9 @@ cnextn outn 0 2p
 .save v(outp) v(outn) v(vdd) i(vsupply) v(line_clk) v(d0)
 .save @r.xdut.rfeedarray[i] @r.xdut.rfeedbias[i] @r.xdut.rfeedtaps[i] @r.xdut.rfeedclock[i]
 
+* One thread, as signoff's own start-up file sets for its decks.
 .control
+set num_threads = 1
 * 132 periods: reset, 128 bits and the hold of the last one
 tran 10n 10.76u
 wrdata outp.txt v(outp)

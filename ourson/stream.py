@@ -15,6 +15,8 @@ FIRST_SAMPLE_PERIODS = 4       # bit n is read just before falling edge 4 + n
 SAMPLE_LEAD_S = 0.5e-9
 FEEDS = ("array", "bias", "taps", "clock")     # top-level supply feeds, one a block group
 STIMULUS = Path(__file__).resolve().parent.parent / "tests" / "cases" / "stream_stimulus.txt"
+RECORDS = ("outp.txt", "outn.txt", "vdd.txt", "supply.txt", "clk.txt", "d0.txt",
+           *(f"feed_{block}.txt" for block in FEEDS))
 
 
 def load_bits(path=STIMULUS):
