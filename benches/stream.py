@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import resource
 import subprocess
@@ -57,17 +58,28 @@ def model_parameters(folder, header, netlist, vdd, temperature):
 
 
 def comparison(folder, params, bits, weights):
-    """Transistor samples against the model's over the same stream."""
+    """Transistor samples and clock means against the model's over the same stream.
+
+    The clock means are also compared with the toggle terms left out, which
+    shows whether the stream itself carries the toggle error that the steering
+    run found.
+    """
     time_p, outp = fir.load_samples(folder / "outp.txt")
     time_n, outn = fir.load_samples(folder / "outn.txt")
     at = stream.sample_times(bits.size)
     measured = stream.sample(time_p, outp, at) - stream.sample(time_n, outn, at)
-    modelled, _ = model.outputs(params, bits)
+    means = stream.clock_means(time_p, outp, bits.size) - stream.clock_means(time_n, outn, bits.size)
+    modelled, modelled_means = model.outputs(params, bits)
+    untoggled = dataclasses.replace(params, toggle_sample=0.0, toggle_mean=0.0)
     ideal = fir.ideal_output(bits, weights)
     return {
         "agreement_pct": fir.agreement_pct(measured, modelled),
         "model_error_pct": fir.stream_error(modelled, ideal)[0],
         "residual_explained_pct": fir.explained_pct(measured, modelled, ideal),
+        "mean_agreement_pct": fir.agreement_pct(means, modelled_means),
+        "mean_residual_pct": fir.residual_pct(means, ideal),
+        "mean_residual_explained_pct": fir.explained_pct(means, modelled_means, ideal),
+        "mean_agreement_untoggled_pct": fir.agreement_pct(means, model.outputs(untoggled, bits)[1]),
     }
 
 
