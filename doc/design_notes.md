@@ -508,6 +508,21 @@ shows no toggle term above its numerical noise. The toggle row and the stream
 row both read the sample instants, where the output has recovered, so neither
 can see this. The circuit is not changed yet, and the sndr row stays open.
 
+### The stream's own clock means carry the toggle term
+The stream bench compares its 128 clocks with the model, whose parameters
+come from the DC points and the steering run that the bench makes at the same
+corner. At tt (`signoff sim signoff/ourson_taps.toml stream --corner tt -j 1`
+on commit 5f27bae) the sample instants agree to 0.013% of full scale rms,
+and the model explains only 0.9% of the transistors' residual of 0.0069%.
+That residual is near the transient's own numerical noise, and the model's
+toggle term at the sample instant is 0.009 ppm a unit, so there is little for
+it to explain. The clock means tell more. They agree to 0.019% with the
+model's toggle terms and to 0.044% without them, and the model explains 99.7%
+of their residual after gain and offset (0.25%, mostly the linear delay of
+the transition charges). The stream therefore shows the same toggle error
+in its clock means as the steering run, from a record that the model was not
+fitted to.
+
 ### Full-scale noise falls faster than flicker
 A fit of white plus flicker noise missed the full-scale density at 20 Hz by
 43% in power. The gate-line filters' own noise falls as 1/f^2 above their
