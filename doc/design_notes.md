@@ -516,7 +516,8 @@ on commit 5f27bae) the sample instants agree to 0.013% of full scale rms,
 and the model explains only 0.9% of the transistors' residual of 0.0069%.
 That residual is near the transient's own numerical noise, and the model's
 toggle term at the sample instant is 0.009 ppm a unit, so there is little for
-it to explain. The clock means tell more. They agree to 0.019% with the
+it to explain. The clock means tell more (read from the same run's records
+by the bench's comparison once it compared means too). They agree to 0.019% with the
 model's toggle terms and to 0.044% without them, and the model explains 99.7%
 of their residual after gain and offset (0.25%, mostly the linear delay of
 the transition charges). The stream therefore shows the same toggle error
