@@ -45,7 +45,7 @@ Quantized and held for one clock they give 49.2 dB of attenuation from 1.536 to
 | vref | input | 0.6 V reference, high impedance (op-amp gate) |
 | clk_in | input | 12.288 MHz clock |
 | clk | output | buffered clock; clocks the delay line |
-| din, rst_n | input | modulator bit and active-low asynchronous reset of the delay line |
+| din, rst_n | input | modulator bit, and active-low reset of the delay line, asserted at any time and released in step with clk (from a reset synchroniser) |
 | trim3..trim0 | input | full-scale trim code, 7 is nominal, FS(code) = 0.6 V * (1 + (code - 7)/70) |
 | outp, outn | output | differential output, 0 to 0.6 V each, for a next stage of 2 pF per side |
 
@@ -124,9 +124,11 @@ Run the whole-circuit stream at the typical corner and print its figures:
     make stream
 
 It prints error_pct, first_error_pct, residual_pct, sample_gain, mean_gain,
-power_mw, hold_margin_ns and the supply current of each block group. Until
-the behavioural model exists the agreement row of the same bench is reported
-as not measured, so the command ends with a non-zero status after printing.
+power_mw, hold_margin_ns and the supply current of each block group, then
+makes the behavioural model's DC points and steering run at the same corner
+and prints agreement_pct (the model against the transistors over the same
+128 clocks), the model's parameters and the share of the residual that the
+model explains, for the samples and for the clock means.
 
 Run the tests (pytest, then `signoff run` on every configuration in `signoff/`):
 
@@ -135,11 +137,17 @@ Run the tests (pytest, then `signoff run` on every configuration in `signoff/`):
 Both commands build what they need first (a Python venv with numpy, scipy,
 pytest, matplotlib and gdstk, the Verilator library of the delay line, the
 stream's stimulus, the drawn unit array and its merged extraction).
-`make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner. Two longer
-runs are make targets outside CI, whose results are recorded in `doc/`:
-`make mismatch` (thirty trim draws at tt, `doc/mismatch.md`) and
-`make crossings` (each block's shortest bench at the crossings of the
-specification's ranges, `doc/crossings.md`).
+`make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner, and
+`make model CORNER=tt`, `make logic` and `make flow` run the behavioural
+model, the delay line's testbenches and its OpenROAD flow alone. Longer runs
+are make targets outside CI, whose results are recorded in `doc/`:
+
+| Target | Run | Record |
+|---|---|---|
+| `make model-long` | the model at tt on a 2^20-clock tone and thirty stopband draws | `doc/model.md` |
+| `make mismatch` | thirty trim draws at tt | `doc/mismatch.md` |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | `doc/crossings.md` |
+| `make plots RUN_NAME=...` | the datasheet's plots from the folders of a finished sign-off run | `doc/*.png` |
 
 ## Layout of the repository
 
@@ -147,8 +155,10 @@ specification's ranges, `doc/crossings.md`).
 |---|---|
 | spice/ | one hand-written subcircuit per block |
 | rtl/ | delay line and its d_cosim wrapper |
-| benches/ | ngspice decks, the stream's post script and the trim procedure |
-| ourson/ | coefficient design, gm/ID tables, modulator, FIR error, trim fit |
+| verif/ | the delay line's self-checking testbench and its Icarus reset test |
+| flow/ | the delay line's OpenROAD flow script, configuration and SDC |
+| benches/ | ngspice decks, and the command benches: stream, trim, model, logic and flow |
+| ourson/ | coefficient design, gm/ID tables, modulator, FIR error, trim fit, block runs and behavioural model, plots |
 | data/ | generated coefficients and gm/ID tables (each says its generator) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | pytest tests, stimulus in tests/cases/, planted faults in tests/faults/ |
