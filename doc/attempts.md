@@ -129,3 +129,104 @@ The held-against-DC column of attempts 8 and 9 comes from 6-clock scratch runs
 of the held code at tt with its DC operating point. Attempts 6 to 9 took 9 to 13 minutes of CPU a corner, the higher
 figures with five runs sharing the machine.
 
+
+## Trim run CPU time (project budget of 180 CPU-minutes for CI)
+
+The trim bench took 106.5 of the 255 CPU-minutes of the sign-off run of
+commit cdfb770, 306 to 396 s a run. Nearly all of it is the impulse
+transient, run at trtol 1 because ngspice cuts trtol to 1 in a deck with
+XSPICE devices (design notes, "XSPICE devices cut trtol to 1").
+
+Whole runs on the deck that the bench writes, in s of CPU and fit_error_pct in %:
+
+| Attempt | Options of the impulse | tt sample 1 | ss_cold sample 1 | ss_cold sample 2 |
+|---|---|---|---|---|
+| before | trtol 1 (forced), chgtol 0.1 pC | 297.6, 0.067 | 329.2, 0.106 | 312.3, 0.132 |
+| 1 | xtrtol 7, chgtol 0.1 pC | 182.6, 0.141 | | |
+| 2 | trtol 1, chgtol 0.1 pC, gear | 346.8, 0.134 | | |
+| 3 | xtrtol 7, chgtol 0.014 pC | 197.7, 0.051 | 214.6, 0.101 | |
+| 4 | xtrtol 20, chgtol 0.005 pC | 179.9, 0.056 | | |
+| 5 | xtrtol 28, chgtol 0.007 pC, xmu 0.45, DC points as in 6 | 132.9, 0.052 | 149.1, 0.122 | |
+| 6 | xtrtol 20, chgtol 0.01 pC, xmu 0.4, noopiter for the transient's operating point, itl2 15 for the DC points | 120.2, 0.049 | 137.8, 0.108 | 172.5, 0.178 |
+| 7 | xtrtol 14, chgtol 0.014 pC, xmu 0.35, DC points as in 6 | | | 163.3, 0.199 |
+| 8 (kept) | xtrtol 14, chgtol 0.01 pC, xmu 0.4, DC points as in 6 | 178.7, 0.039 | 199.6, 0.063 | 165.6 and 190.1, 0.136 |
+
+Full scale and the chosen code do not depend on the transient, and in every
+attempt the DC levels came out within 0.11 uV of the run before. The before
+row is `signoff sim signoff/ourson_taps.toml trim --corner C --samples 2 -j 1`
+on commit b111b73. Attempts 1 to 7 ran `ngspice -b trim.sp` in a copy of
+that run's folder with the options changed, and their seconds are user plus
+system CPU of ngspice. The ss_cold sample 2 figure of attempt 6 and every
+figure of attempt 8 come from the same `signoff sim` command on the bench
+of each, the first figure of 8 at ss_cold sample 2 from a copy as above.
+The seconds vary by up to a fifth with the load on the shared machine, from
+five to nine simulations at once. Attempt 1 drifted: its samples lay 57 to
+118 uV below the run before, lower toward the end of the record, as at 1 pC
+in the fit attempts above. Attempt 5 drifted by 67 uV along the record at
+ss_cold sample 1, and attempts 6 and 7 by 47 and 63 uV at sample 2.
+
+The options were first compared over 11 clocks at tt sample 1 (`tran 10n
+0.9u`, 7 samples), against a run at trtol 1 and 0.01 pC:
+
+| Options | Transient iterations | Samples against trtol 1 and 0.01 pC, uV | Spread, uV |
+|---|---|---|---|
+| trtol 1, chgtol 0.01 pC (reference) | 9454 | 0 | 0 |
+| trtol 1, chgtol 0.1 pC (before) | 7062 | -14.7 to -6.0 | 8.7 |
+| xtrtol 7, chgtol 0.014 pC | 4751 | -38.8 to -35.9 | 2.9 |
+| xtrtol 10, chgtol 0.01 pC | 4311 | -54.3 to -22.6 | 31.7 |
+| xtrtol 20, chgtol 0.005 pC | 4214 | -53.5 to -28.6 | 24.9 |
+| xtrtol 30, chgtol 0.0033 pC | 3713 | -167.0 to -69.5 | 97.4 |
+| xtrtol 50, chgtol 0.002 pC | 3406 | -231.9 to -2.5 | 229.4 |
+| xtrtol 20, chgtol 0.005 pC, bypass | 4269 | -1955 to -282 | 1673 |
+| xtrtol 20, chgtol 0.005 pC, maximum step 25 ns | 4132 | -124.0 to -37.7 | 86.3 |
+| xtrtol 7, chgtol 0.014 pC, xmu 0.45 | 4706 | -14.5 to -8.7 | 5.7 |
+| xtrtol 14, chgtol 0.014 pC | 3897 | -62.3 to -50.8 | 11.5 |
+| xtrtol 14, chgtol 0.014 pC, xmu 0.45 | 3989 | -32.7 to -29.9 | 2.8 |
+| xtrtol 14, chgtol 0.014 pC, xmu 0.4 | 3797 | -30.1 to -26.6 | 3.5 |
+| xtrtol 14, chgtol 0.014 pC, xmu 0.35 | 3604 | -1.8 to 5.4 | 7.1 |
+| xtrtol 20, chgtol 0.005 pC, xmu 0.4 | 3756 | -47.3 to -40.5 | 6.9 |
+| xtrtol 14, chgtol 0.01 pC, xmu 0.4 (kept) | 3935 | -14.8 to -11.6 | 3.2 |
+| xtrtol 20, chgtol 0.01 pC, xmu 0.4 | 3368 | -36.1 to -32.5 | 3.6 |
+| xtrtol 28, chgtol 0.0035 pC, xmu 0.4 | 3712 | -129.9 to -40.3 | 89.6 |
+| xtrtol 28, chgtol 0.007 pC, xmu 0.45 | 3199 | -79.6 to -67.5 | 12.1 |
+
+A constant offset drops out of the fit with the all-zeros level, so the
+spread is what matters. With trtol times chgtol held at 0.1 pC, xtrtol 7 kept
+the record flat, and from 10 up it wandered. The damped trapezoidal rule (xmu
+below 0.5) kept it flat at 0.14 to 0.2 pC for up to 29% fewer iterations
+than xtrtol 7 alone. Over the whole record at ss_cold, 0.2 pC still drifted
+(attempts 6 and 7). At 0.14 pC the samples of the draws below moved against
+the run before by at most 30 uV, with no steady fall along the record.
+
+Figures of the kept bench (`signoff sim signoff/ourson_taps.toml trim --corner
+C --samples 2 -j 1`) against the options before, fullscale_v in V and
+fit_error_pct in %:
+
+| Run | fullscale before | fullscale after | fit before | fit after |
+|---|---|---|---|---|
+| tt sample 1 | 0.597957 | 0.597957 | 0.067 | 0.039 |
+| tt sample 2 | | 0.600532 | | 0.057 |
+| ss_cold sample 1 | 0.597742 | 0.597742 | 0.106 | 0.063 |
+| ss_cold sample 2 | 0.600133 | 0.600133 | 0.132 | 0.136 |
+| ff_hot sample 1 | 0.598196 | 0.598196 | 0.097 | 0.104 |
+| ff_hot sample 2 | | 0.600961 | | 0.036 |
+
+The fit moved by -0.043 to +0.008% of the largest tap on the four draws run
+both ways, about the change that the charge tolerance alone made in the fit
+attempts above (0.153 and 0.171% at ss_cold at 0.01 pC, 0.194 and 0.259% at 0.1 pC).
+
+The whole runs of the kept setting against the options before, each pair on
+the same draw and at the same time on the machine, in s of CPU and in
+ngspice iterations (transient and DC points together):
+
+| Run | Before | After | After / before |
+|---|---|---|---|
+| tt sample 1, CPU | 387.4 s | 228.4 s | 0.59 |
+| tt sample 1, iterations | 26862 | 15393 | 0.57 |
+| ff_hot sample 1, CPU | 223.3 s | 118.3 s | 0.53 |
+
+The tt pair ran as copies of the run folders with `rusage` added, the
+ff_hot pair as `signoff sim signoff/ourson_taps.toml trim --corner ff_hot
+--samples 2 -j 1` on the kept bench beside a copy of its folder at the
+options before. The goal of half the CPU is not met: the kept setting saves
+41 to 47%. The faster settings of attempts 5 and 6 drifted at ss_cold.

@@ -383,6 +383,47 @@ by several percent from run to run. The DC points now cost about 25 s in
 place of about 145 s. The rest is almost all the impulse transient, about
 6700 time points over its 37 clocks.
 
+### XSPICE devices cut trtol to 1
+ngspice `rusage` after each analysis of a trim run at tt sample 1 (392 s
+on a busy machine) put 8 s in the parse, 349 s in the impulse transient with
+its operating point, and 13 to 14 s in each pair of DC points. The
+log says "Reducing trtol to 1 for xspice 'A' devices". Because the deck holds
+the delay line's d_cosim and its bridges, the whole transient ran at a seventh
+of the default truncation tolerance, with about 120 time points a clock and
+4.2 Newton iterations each. Device loading is three quarters of the transient,
+so its cost follows the iteration count.
+
+The option xtrtol sets trtol in such a deck. The step of a small device
+charge follows trtol times chgtol, so the two were moved together, and each
+setting was compared over 11 clocks with a run at trtol 1 and 0.01 pC (see
+the attempts, "Trim run CPU time"):
+- xtrtol 7 at 0.1 pC brought the drift back. The samples of tt sample 1 lay
+  57 to 118 uV low, falling along the record, and the fit rose from 0.067%
+  to 0.141%.
+- With trtol times chgtol held at 0.1 pC, xtrtol 7 moved the record by a
+  nearly constant 37 uV, but from 10 up the samples wandered by 25 to 230 uV.
+- xmu below 0.5 damps the trapezoidal rule. At 0.4 the record stayed within
+  3.6 uV of a constant offset at xtrtol 14 to 20 with 0.14 to 0.2 pC.
+- At xtrtol 20 and 0.2 pC, ss_cold sample 2 fell by 47 uV along the record
+  and its fit went from 0.132% to 0.178%. At xtrtol 14 and 0.14 pC the same
+  draw gave 0.136%, with its samples 27 to 48 uV below the run before, and
+  the bench uses that.
+- bypass moved the samples by up to 2 mV, and a maximum step of 25 ns put a
+  sample 124 uV off, because the samples are interpolated between time
+  points. gear at trtol 1 took 17% more time than the trapezoidal rule and
+  doubled the fit at tt.
+
+A trim run now takes 41 to 47% less CPU than before, and 43% fewer
+iterations at tt, which falls short of half (attempts, "Trim run CPU
+time"). Source stepping in place of gmin stepping failed at the ss_cold
+corner points.
+
+The transient's operating point went to gmin stepping after plain Newton
+failed in every run, so noopiter now holds for it too. In the DC sweeps itl2
+bounds both the attempt from the point before and each gmin step. At 15 in
+place of 50 a pair of points at tt took 718 iterations in place of 1089, to
+the same levels within 0.2 uV, where 8 took 2108 and 25 took 772.
+
 ### A shared drive source left every tap high on a false solution
 A first version drove all 32 tap inputs through their 1 kOhm resistors from
 one behavioural source. Gmin stepping then failed at every DC point, and
