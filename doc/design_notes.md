@@ -415,8 +415,8 @@ the attempts, "Trim run CPU time"):
 
 A trim run now takes 41 to 47% less CPU than before, and 43% fewer
 iterations at tt, which falls short of half (attempts, "Trim run CPU
-time"). Source stepping in place of gmin stepping failed at the ss_cold
-corner points.
+time"). Source stepping in place of gmin stepping took five times the
+iterations at tt and failed at the ss_cold corner points.
 
 The transient's operating point went to gmin stepping after plain Newton
 failed in every run, so noopiter now holds for it too. In the DC sweeps itl2
