@@ -159,7 +159,7 @@ that run's folder with the options changed, and their seconds are user plus
 system CPU of ngspice. The ss_cold sample 2 figure of attempt 6 and every
 figure of attempt 8 come from the same `signoff sim` command on the bench
 of each, the first figure of 8 at ss_cold sample 2 from a copy as above.
-The seconds vary by up to a fifth with the load on the shared machine, from
+The seconds vary by up to a third with the load on the shared machine, from
 five to nine simulations at once. Attempt 1 drifted: its samples lay 57 to
 118 uV below the run before, lower toward the end of the record, as at 1 pC
 in the fit attempts above. Attempt 5 drifted by 67 uV along the record at
