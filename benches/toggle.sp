@@ -107,7 +107,9 @@ cnextn outn 0 2p
 * The difference is microvolts within one transient, so the default tolerance
 * moves it by several microvolts. KLU as in the stream bench.
 .options reltol=1e-5
-.options klu
+* The flip-flop and bridges are XSPICE devices, which cut trtol to 1 (design notes,
+* "XSPICE devices cut trtol to 1"). xtrtol puts it back, with the trim bench's settings.
+.options klu chgtol=1e-14 xtrtol=14 xmu=0.4
 .save v(vdd) v(outp) v(outn) v(d0) v(d31) v(xdut.vlow) v(xdut.vcasc)
 
 .control

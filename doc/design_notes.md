@@ -424,6 +424,20 @@ bounds both the attempt from the point before and each gmin step. At 15 in
 place of 50 a pair of points at tt took 718 iterations in place of 1089, to
 the same levels within 0.2 uV, where 8 took 2108 and 25 took 772.
 
+### The trim bench's solver settings moved the stream's clock means
+The stream deck holds the same d_cosim delay line, so it also runs at trtol 1.
+With the trim bench's settings (xtrtol 14, xmu 0.4, 0.01 pC) the stream at tt
+(`signoff sim signoff/ourson_taps.toml stream --corner tt -j 1` on commit
+c5afd3a with the settings applied) kept its samples (error 0.062% against
+0.061%, residual 0.0021% against 0.0069%) but its clock-period mean gain went
+from 0.9693 to 0.9827, and the means then differed from the model by 0.72%
+rms in place of 0.019%. The model's own steering run, with no XSPICE device,
+gives 0.968 for the held clocks, so the longer steps misdraw the 4 ns merge
+pulse. The stream keeps its settings. The trim fit and the toggle bench read
+only the sample instants, where the settings moved the toggle figure from 1.9
+to 2.1 uV at tt and from 1.5 to 2.0 uV at ff_hot, so the toggle deck takes
+them.
+
 ### A shared drive source left every tap high on a false solution
 A first version drove all 32 tap inputs through their 1 kOhm resistors from
 one behavioural source. Gmin stepping then failed at every DC point, and
