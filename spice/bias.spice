@@ -133,13 +133,23 @@ xpullvcas vcas kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0
 * The tap units take vbp and vcas through their own filters, so the loop's noise reaches
 * them only below 0.3 to 0.5 Hz. The switch rails take the filtered lines too, because
 * the tails carry their noise to the output. hold keeps both filters shorted until the
-* bias has settled. It rides vdd on its capacitor while kick is high and then falls at
-* 40 to 80 mV/us, so the bypasses open some 10 to 30 us after the supply reaches 1.71 V.
+* bias has settled. timer rides vdd on its capacitor while kick is high and then falls at
+* 40 to 90 mV/us. hold stays at vdd until timer crosses the nmos-heavy inverter and then falls
+* in 2 to 4 us, so every bypass opens at once, 9 to 25 us after the supply reaches 1.71 V.
+* A slow ramp on hold itself shut the quiet bypass, whose line sits highest, within 3 us of
+* the switch rails' release. The inverter's threshold follows the nmos threshold, which
+* offsets part of the slow timer current at ss and -40 C.
 xholdinvp kick_b kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1
 xholdinvn kick_b kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1
-xholdup hold kick_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1
-xholddown hold repout vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; 1/55 of the replica, 90 nA at tt
-xholdcap vdd hold sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult=1 m=1  ; 1.3 pF
+xholdup timer kick_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1
+xholddown timer repout vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; 1/55 of the replica, 90 nA at tt
+xholdcap vdd timer sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 mult=1 m=1  ; 1.2 pF
+xtimerp timer_b timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1
+xtimern timer_b timer vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1 ; stronger than xtimerp, so the threshold sits near the nmos threshold
+xholdp hold timer_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1
+xholdn hold timer_b starve vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1
+xstarve starve repout vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; 90 nA, hold falls in about 2 us at tt
+xholdslope vdd hold sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1 m=1  ; 0.1 pF
 xfiltervbp vdd vss vbp vbp vbp_taps hold kick_b gate_filter
 xfiltervcas vdd vss vbp vcas vcas_taps hold kick_b gate_filter
 xcapvcas vdd vcas_taps vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6  ; about 5 pF, the cascode gates give only 1.5 pF

@@ -4,8 +4,8 @@
 * UNIT COPIES
 xsfeed sfeed vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7 mult=7  ; array unit, with xsgate 6 units for target and 2 for the cascode replica
 xcfeed target vcas sfeed vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7 mult=7  ; array unit cascode
-xsref sref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; array unit, nmos reference
-xcref nbias vcas sref vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 mult=1  ; array unit cascode
+xsref sref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  ; four array units, nmos reference, so nbias comes up quickly on the ramp
+xcref nbias vcas sref vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4  ; array unit cascode
 xstail stail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=24 mult=24  ; array unit, 24 units for the regulator pair
 xctail pair vcas stail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24 mult=24  ; array unit cascode
 xsup sup vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=96 mult=96  ; array unit, 96 units balance the pair with no charge in vlow
@@ -16,18 +16,28 @@ xcup vlow vcas sup vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4
 * needs the same room at every corner and vdd is lowest at ss_cold. target stands for the
 * cascode source and sits above vss, because it must clear the output. Both are unit
 * currents through res_high_po, so each drop holds over process and temperature.
-xrlevel vdd level vss sky130_fd_pr__res_high_po_0p69 l=585 mult=1 m=1  ; 276 kOhm, 0.59 V at 4 unit currents
-xnlevel level nbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=6 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=3 mult=3  ; 3 units plus the switch replica, weak inversion, W 9 L 6 against flicker noise as all nbias sinks
+* The level branch runs at 16 times the unit scale, because replica charges the 20 pF of
+* quiet through the bypass while the bias starts. At one unit it had about 450 kOhm and
+* needed some 20 us, and the bypass opened on a quiet line 0.2 V low.
+xrlevel vdd level vss sky130_fd_pr__res_high_po_0p69 l=35.5 mult=1 m=1  ; 17.3 kOhm, 0.59 V at 64 unit currents
+xnlevel level nlevel vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=48 mult=48  ; 48 units plus the 16 of the switch replica
 xrtarget target vss vss sky130_fd_pr__res_high_po_0p69 l=597 mult=1 m=1  ; 282 kOhm, 0.87 V at 6 unit currents, output 0.62 V plus 0.25 V for the cascode
 
 * REPLICAS
-* One tap unit each at the unit current. The wells sit on level as the tap's well sits on its tail.
-xswitch replica replica level level sky130_fd_pr__pfet_01v8_lvt w=0.46 l=0.5 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 m=1 mult=1  ; tap switch unit, gm/ID 10 at L 0.5, table pfet_01v8_lvt
+* Tap units at the unit current. The wells sit on level as the tap's well sits on its tail.
+xswitch replica replica level level sky130_fd_pr__pfet_01v8_lvt w=0.46 l=0.5 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 m=16 mult=16  ; 16 tap switch units, gm/ID 10 at L 0.5, table pfet_01v8_lvt
 xcascode cascref cascref target level sky130_fd_pr__pfet_01v8_lvt w=0.85 l=1 nf=1 ad=0.25 as=0.25 pd=2.28 ps=2.28 m=1 mult=1  ; tap cascode unit, gm/ID 10 at L 1, table pfet_01v8_lvt
 
+* LEVEL SINKS
+* The level sinks have their own diode at 16 units, so nlevel settles in nanoseconds. Their
+* flicker noise reaches vlow only through the reference filter, so they are short.
+xslevel slevel vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16  ; array units
+xclevel nlevel vcas slevel vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16  ; array unit cascodes
+xnleveldiode nlevel nlevel vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16 mult=16  ; gm/ID 21 at L 1, table nfet_01v8
+xnswitch replica nlevel vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16 mult=16
+
 * NMOS SINKS
-xnref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=6 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=1 mult=1  ; weak inversion, low Vdsat so vcasc can sit near ground, the same W and L as every sink so the ratios hold
-xnswitch replica nbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=6 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=1 mult=1
+xnref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=6 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=4 mult=4  ; weak inversion, low Vdsat so vcasc can sit near ground, the same W and L as every sink so the ratios hold
 xncascode cascref nbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=6 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=2 mult=2
 
 * VCASC FOLLOWER
@@ -63,11 +73,11 @@ xshunt vlow plus vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48
 * conducts while vbp comes up. It also holds replica and cascref, whose capacitors would
 * otherwise ride up with the supply, and the rails then rise with them.
 xstartp start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1  ; weak pull-up, 0.5 uA at tt
-xstartn start nbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=6 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=4 mult=4  ; 4 units beat the pull-up at every corner
+xstartn start nlevel vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4  ; 4 units beat the pull-up at every corner, on nlevel because it rises first
 xpulllow vlow start vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1 mult=1  ; overpowers the pull-up while vbp is held low
 xpullcasc cascref start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; turns the follower down
 xpullvcasc vcasc start vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 mult=1  ; overpowers the follower at the diode voltage of cgate
-xpullreplica replica start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; the switch replica gives at most a few uA
+xpullreplica replica start vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 mult=1  ; the level branch gives up to about 70 uA until start falls
 
 * REFERENCE FILTER
 * The tails follow vlow, and they couple into the filtered gate lines of the array, which
