@@ -145,7 +145,7 @@ xholdup timer kick_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0
 xholddown timer repout vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; 1/55 of the replica, 90 nA at tt
 xholdcap vdd timer sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 mult=1 m=1  ; 1.2 pF
 xtimerp timer_b timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1
-xtimern timer_b timer vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1 ; stronger than xtimerp, so the threshold sits near the nmos threshold
+xtimern timer_b timer vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; stronger than xtimerp, so the threshold sits near the nmos threshold
 xholdp hold timer_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1
 xholdn hold timer_b starve vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1
 xstarve starve repout vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; 90 nA, hold falls in about 2 us at tt

@@ -42,7 +42,8 @@ xcc cz n1 sky130_fd_pr__cap_mim_m3_1 w=63 l=63 mult=1 m=1  ; 8 pF, crossover 0.6
 * SUPPLY RAMP
 * The gate line rides the supply, so on a ramp xcc draws a current from n1 that the
 * input would otherwise have to supply with a 0.1 V error. xcd injects a like current
-* into the mirror, which takes it out of n1. Half of xcc keeps the phase margin above
-* 60 deg, and more starves the slewing pair at the start of the ramp.
-xcd vdd d1 sky130_fd_pr__cap_mim_m3_1 w=45 l=45 mult=1 m=1  ; 4 pF
+* into the mirror, which takes it out of n1. xcd also slows the mirror pole, and while the
+* bypass holds the tap gates on vbp the loop then rang when a 1.89 V ramp stopped. A
+* quarter of xcc leaves that undershoot under 1% (4 pF gave 2.5% at ff, 85 C, high RC).
+xcd vdd d1 sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=1 m=1  ; 2 pF
 .ends opamp
