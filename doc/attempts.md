@@ -147,3 +147,48 @@ mean's gain of about 6 ppm per unit that changes side (design notes, "The clock
 mean follows the output level times the toggle count"). The sample-instant
 values give 98.7 to 98.8 dB at the same corners, where the noise sets the
 figure. No circuit change has been tried yet.
+
+## startup at the crossings (limit 2 us)
+
+| Attempt | Change | tt | ss_cold | ss_lowrc_hot | ff_highrc_cold | ff_highrc_hot |
+|---|---|---|---|---|---|---|
+| circuits of b0813d4 | as merged | 1.28 | 0.94 | 2.00 | 1.77 | 1.86 |
+| 1 | level branch of the switch rails at 8 units, nbias diode at 8 units | 1.32 | | 2.19 | | |
+| 2 | as 1, hold buffered from a 2 pF timer | 1.26 | 0.95 | 1.40 | | 2.00 |
+| 3 | level branch at 16 units on its own W 3 L 1 diode, timer 1.2 pF with an nmos-heavy inverter | | 0.97 | | | 2.00 |
+| 4 | as 3, start released from the level diode, nbias diode fed by 4 units (commit fa736ba) | 1.24 | | 1.44 | | 1.92 |
+| 5 | as 4, xcd 5 pF | | | | | 1.99 |
+| 6 | as 4, xcd 3 pF | | | | | 1.85 |
+| 7 | as 4, xcd 2 pF (commit 3a90c22) | 1.29 | 0.91 | 1.47 | 1.64 | 1.42 |
+
+Figures in us of settle_us. ff_hot gave 1.62 us at attempt 4 and 1.56 us at
+attempt 7. The first row and attempt 7 ran
+
+    signoff sim signoff/ourson_taps.toml startup --corner tt,ss_cold,ff_hot -j 1 --out build/signoff/NAME
+    signoff sim crossings/ourson_taps.toml startup --corner ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot \
+        --samples 0 -j 1 --out build/signoff/NAME
+
+and ff_hot at attempt 4 the first of these. Attempts 1 to 6 ran the startup
+deck that signoff had written for each corner on b0813d4, with the attempt's
+cells put in place of the committed ones, in ngspice alone (60 to 175 s of
+CPU a run). Attempt 1 still lost the race between quiet and hold, attempt 2
+left hold closed at the end of the run at ss_cold, and attempts 3 and 4 left
+ff_highrc_hot slow, first because start fell late and then because of the
+loop's undershoot (design notes, "The quiet line was left low when its bypass
+opened" and "The loop rang when a 1.89 V ramp stopped"). Attempt 7 is kept.
+
+## bypass_step at the crossings (project row, within 0.1%)
+
+| Attempt | Change | tt | ss_cold | ss_lowrc_hot | ff_highrc_cold | ff_highrc_hot |
+|---|---|---|---|---|---|---|
+| circuits of b0813d4 | as merged | -0.050 | -0.032 | -0.589 | -0.128 | -0.099 |
+| 1 | level branch at 8 units | +0.009 | | -0.707 | | |
+| 2 | as 1, hold buffered from a 2 pF timer | +0.007 | not opened | -0.008 | | +0.009 |
+| 3 | level branch at 16 units, timer 1.2 pF | | +0.007 | | | +0.009 |
+| 4 | as 3, start released from the level diode (commit fa736ba) | +0.007 | | -0.007 | | +0.009 |
+| 7 | as 4, xcd 2 pF (commit 3a90c22) | +0.007 | +0.007 | -0.007 | +0.003 | +0.009 |
+
+Figures in % of bypass_step_pct, from the same runs as the start-up table.
+ff_hot gave +0.008% at attempt 4 and at attempt 7. At attempt 2 the
+bypass was still closed at the end of the run at ss_cold, which the bench
+prints as 100%. The step was the offset of quiet, not charge from the bypass.

@@ -119,8 +119,10 @@ well on the line, gated by kick, carries the bypass until the bias runs. A
 ### The bypass closed on an unsettled line
 With hold falling at 116 mV/us, the bypass turned off at tt while the tap line
 still stood 0.8 mV above vbp, and the filter held a step of -0.43% of full scale
-for seconds. hold now falls at 40 to 80 mV/us, the bypasses open 11 to 30 us
-after t0, and the step is 0.004% at every corner. The start-up bench prints it.
+for seconds. hold then fell at 40 to 80 mV/us, the bypasses opened 11 to 30 us
+after t0, and the step was 0.004% at every corner. The start-up bench prints it.
+The reference filter on the switch rails later brought the step back (see "The
+quiet line was left low when its bypass opened").
 
 ### Op-amp offset and slew rate
 Without the split-tail degeneration, a common-tail pair of gm/ID 12 left the
@@ -156,6 +158,42 @@ cascode of tap 10's units, and the bypass left a step of -0.111% at ff_hot.
 The diode is now W 9, L 6, as every sink. With the replica filter in place its
 noise no longer reaches the band, and at ff_hot the headroom is 64.6 mV, the
 bypass step -0.090% and the full-scale noise 101.0 dB.
+
+### The quiet line was left low when its bypass opened
+The bypass step at the crossings (-0.59% at ss_lowrc_hot, -0.13% at
+ff_highrc_cold) and the 2.0 us start-up at ss_lowrc_hot had one cause. A
+startup run with every node saved showed quiet 0.22 V below replica at tt and
+0.26 V below at ss_lowrc_hot at the end of the run, and vlow with it, while the
+operating point has the two equal.
+- start holds replica near vss until the bias runs, and quiet follows it
+  through the bypass. Once released, replica charged the 20 pF of quiet
+  through the 276 kOhm level resistor and the single switch replica, about
+  450 kOhm in all, so it rose by about 60 mV/us.
+- hold began to fall as soon as kick fell. The nmos bypass of quiet, whose
+  line sits highest (0.42 to 1.0 V), shut when hold passed about 1.1 V, 3 to
+  6 us after replica was released.
+- quiet then held its error for the filter's 0.4 s. With vlow 0.25 V low,
+  full scale stood 0.59% low at ss_lowrc_hot (0.05% at tt), and the output
+  crept up with quiet and crossed into its 1% band only at 2.0 us.
+
+The level branch now runs at 16 times the unit scale (17.3 kOhm, 64 unit
+currents, 16 switch replicas) on sinks with their own diode, so replica
+settles with about 0.65 us. hold is now the buffered output of a timer, so it
+stays at vdd while replica and quiet settle and then falls in about 2 us,
+which opens every bypass at once 9 to 24 us after t0. start is released from
+the new diode, which rises before nbias. The step is under 0.01% at every
+corner and crossing, and the full-scale noise gained about 3 dB because the
+level node is quieter.
+
+### The loop rang when a 1.89 V ramp stopped
+At 1.89 V the supply still ramps for 0.95 us after t0, and the loop lags the
+ramp by about 13% of full scale. When the ramp stopped, the reference stack
+(and the output with it) undershot by 2.5% at ff_highrc_hot and came back into
+its 1% band 1.92 us after t0. The mirror pole of the op-amp is slowed by xcd,
+the ramp feed-forward, while the bypass holds the tap gates on vbp. xcd at
+5, 4, 3 and 2 pF gave 1.99, 1.92, 1.85 and 1.42 us there, and xcd is now
+2 pF. The earlier 1.86 us at that crossing was helped by vlow, which then stayed
+near vss until 11 us and held the output up.
 
 ## Tap and switch rails
 
