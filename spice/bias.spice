@@ -135,7 +135,7 @@ xpullvcas vcas kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0
 * the tails carry their noise to the output. hold keeps both filters shorted until the
 * bias has settled. timer rides vdd on its capacitor while kick is high and then falls at
 * 40 to 90 mV/us. hold stays at vdd until timer crosses the nmos-heavy inverter and then falls
-* in 2 to 4 us, so every bypass opens at once, 9 to 25 us after the supply reaches 1.71 V.
+* in 1.3 to 2.7 us, so every bypass opens at once, 9 to 24 us after the supply reaches 1.71 V.
 * A slow ramp on hold itself shut the quiet bypass, whose line sits highest, within 3 us of
 * the switch rails' release. The inverter's threshold follows the nmos threshold, which
 * offsets part of the slow timer current at ss and -40 C.
@@ -148,7 +148,7 @@ xtimerp timer_b timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as
 xtimern timer_b timer vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; stronger than xtimerp, so the threshold sits near the nmos threshold
 xholdp hold timer_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1
 xholdn hold timer_b starve vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1
-xstarve starve repout vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; 90 nA, hold falls in about 2 us at tt
+xstarve starve repout vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; 90 nA, hold falls in about 1.7 us at tt
 xholdslope vdd hold sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1 m=1  ; 0.1 pF
 xfiltervbp vdd vss vbp vbp vbp_taps hold kick_b gate_filter
 xfiltervcas vdd vss vbp vcas vcas_taps hold kick_b gate_filter

@@ -179,7 +179,7 @@ operating point has the two equal.
 The level branch now runs at 16 times the unit scale (17.3 kOhm, 64 unit
 currents, 16 switch replicas) on sinks with their own diode, so replica
 settles with about 0.65 us. hold is now the buffered output of a timer, so it
-stays at vdd while replica and quiet settle and then falls in about 2 us,
+stays at vdd while replica and quiet settle and then falls in 1.3 to 2.7 us,
 which opens every bypass at once 9 to 24 us after t0. start is released from
 the new diode, which rises before nbias. The step is under 0.01% at every
 corner and crossing, and the full-scale noise gained about 3 dB because the
