@@ -177,6 +177,16 @@ ff_highrc_hot slow, first because start fell late and then because of the
 loop's undershoot (design notes, "The quiet line was left low when its bypass
 opened" and "The loop rang when a 1.89 V ramp stopped"). Attempt 7 is kept.
 
+At the other three crossings attempt 7 gives 1.74 us at ss_cold_1v89 (1.84 us
+on the circuits of b111b73), 0.60 us at ff_hot_1v71 (0.62) and 1.73 us at
+ss_lowrc_cold (1.08), from
+
+    signoff sim crossings/ourson_taps.toml startup --corner ss_cold_1v89,ff_hot_1v71,ss_lowrc_cold \
+        --samples 0 -j 1 --out build/signoff/NAME
+
+The loss at ss_lowrc_cold has not been traced yet. It still leaves 0.27 us to
+the limit.
+
 ## bypass_step at the crossings (project row, within 0.1%)
 
 | Attempt | Change | tt | ss_cold | ss_lowrc_hot | ff_highrc_cold | ff_highrc_hot |
@@ -192,3 +202,5 @@ Figures in % of bypass_step_pct, from the same runs as the start-up table.
 ff_hot gave +0.008% at attempt 4 and at attempt 7. At attempt 2 the
 bypass was still closed at the end of the run at ss_cold, which the bench
 prints as 100%. The step was the offset of quiet, not charge from the bypass.
+At the other three crossings attempt 7 gives +0.005% at ss_cold_1v89, +0.007%
+at ff_hot_1v71 and -0.012% at ss_lowrc_cold.
