@@ -177,9 +177,9 @@ ff_highrc_hot slow, first because start fell late and then because of the
 loop's undershoot (design notes, "The quiet line was left low when its bypass
 opened" and "The loop rang when a 1.89 V ramp stopped"). Attempt 7 is kept.
 
-At the other three crossings attempt 7 gives 1.74 us at ss_cold_1v89 (1.84 us
-on the circuits of b111b73), 0.60 us at ff_hot_1v71 (0.62) and 1.73 us at
-ss_lowrc_cold (1.08), from
+At the other three crossings attempt 7 gives 1.74 us at ss_cold_1v89, 0.60 us
+at ff_hot_1v71 and 1.73 us at ss_lowrc_cold, where the first crossing run (on
+the circuits of commit 70fada0) gave 1.84, 0.62 and 1.08 us. These ran
 
     signoff sim crossings/ourson_taps.toml startup --corner ss_cold_1v89,ff_hot_1v71,ss_lowrc_cold \
         --samples 0 -j 1 --out build/signoff/NAME
