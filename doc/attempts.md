@@ -184,8 +184,8 @@ the circuits of commit 70fada0) gave 1.84, 0.62 and 1.08 us. These ran
     signoff sim crossings/ourson_taps.toml startup --corner ss_cold_1v89,ff_hot_1v71,ss_lowrc_cold \
         --samples 0 -j 1 --out build/signoff/NAME
 
-The loss at ss_lowrc_cold has not been traced yet. It still leaves 0.27 us to
-the limit.
+The loss at ss_lowrc_cold is the price of the smaller xcd (design notes, "The
+loop rang when a 1.89 V ramp stopped"). It still leaves 0.27 us to the limit.
 
 ## bypass_step at the crossings (project row, within 0.1%)
 

@@ -195,6 +195,12 @@ the ramp feed-forward, while the bypass holds the tap gates on vbp. xcd at
 2 pF. The earlier 1.86 us at that crossing was helped by vlow, which then stayed
 near vss until 11 us and held the output up.
 
+xcd also pulls n1 down while the supply ramps, so less of it lets the first
+stage wind up at slow corners and 1.71 V. At ss_lowrc_cold n1 now reaches
+1.13 V against 0.71 V settled, the output peaks at 1.30 V and then undershoots
+to 0.557 V, and start-up takes 1.73 us, where the first crossing run gave
+1.08 us. Every corner and crossing stays at or below 1.74 us with 2 pF.
+
 ## Tap and switch rails
 
 ### Switch gates crossed high
