@@ -182,8 +182,8 @@ settles with about 0.65 us. hold is now the buffered output of a timer, so it
 stays at vdd while replica and quiet settle and then falls in 1.3 to 2.7 us,
 which opens every bypass at once 9 to 24 us after t0. start is released from
 the new diode, which rises before nbias. The step is under 0.01% at every
-corner and crossing, and the full-scale noise gained about 3 dB because the
-level node is quieter.
+corner and crossing. The full-scale noise row gives 100.2 to 101.6 dB at the
+three corners, against 100.0 to 101.0 dB before.
 
 ### The loop rang when a 1.89 V ramp stopped
 At 1.89 V the supply still ramps for 0.95 us after t0, and the loop lags the
