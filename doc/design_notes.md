@@ -181,7 +181,7 @@ currents, 16 switch replicas) on sinks with their own diode, so replica
 settles with about 0.65 us. hold is now the buffered output of a timer, so it
 stays at vdd while replica and quiet settle and then falls in 1.3 to 2.7 us,
 which opens every bypass at once 9 to 24 us after t0. start is released from
-the new diode, which rises before nbias. The step is under 0.01% at every
+the new diode, which rises before nbias. The step is within 0.013% at every
 corner and crossing. The full-scale noise row gives 100.2 to 101.6 dB at the
 three corners, against 100.0 to 101.0 dB before.
 
