@@ -18,20 +18,29 @@ xpkeepq q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 p
 xnkeepqb qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; L 0.5 keeps the keeper weaker than the pass gates
 xpkeepqb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; L 0.5 keeps the keeper weaker than the pass gates
 
+* LATCH OUTPUT DELAY
+* The latch opens on clkb and its output used to reach the selects about 0.25 ns before
+* hold fell, so a tap whose bit changed raised one select early and pulled the other low
+* for a moment. Its merge then began about 0.3 ns ahead of the held taps'. Slow inverters
+* hold q back until the selects have risen on hold, and settle well inside the pulse.
+xndelayq qd qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; L 0.8 for a delay of a few gates
+xpdelayq qd qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice the nmos for equal edges
+xndelayqb qbd q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; as xndelayq
+xpdelayqb qbd q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as xpdelayq
+
 * SELECT
 * selp is high when q is high or hold is low, and seln likewise with qb. Each switch gate has
 * a single pull-down driven by its select, so a tap whose bit changes turns over the same
 * driver gates as one whose bit holds. With q and the pulse on separate pull-downs, a bit
 * change turned a pair of drivers over, and their channel charge left the toggling run 1 mV
-* higher on vlow. hold falls one gate after clkb rises, before the latch output moves, so
-* neither select glitches.
-xnselp1 selp qb selpstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice minimum for two in series
+* higher on vlow. qd and qbd move only after hold has fallen, so neither select glitches.
+xnselp1 selp qbd selpstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice minimum for two in series
 xnselp2 selpstack hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice minimum for two in series
-xpselp1 selp qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as the nmos, two in parallel
+xpselp1 selp qbd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as the nmos, two in parallel
 xpselp2 selp hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as the nmos, two in parallel
-xnseln1 seln q selnstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice minimum for two in series
+xnseln1 seln qd selnstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice minimum for two in series
 xnseln2 selnstack hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice minimum for two in series
-xpseln1 seln q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as the nmos, two in parallel
+xpseln1 seln qd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as the nmos, two in parallel
 xpseln2 seln hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as the nmos, two in parallel
 
 * DRIVERS
