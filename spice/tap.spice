@@ -23,10 +23,10 @@ xpkeepqb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 
 * hold fell, so a tap whose bit changed raised one select early and pulled the other low
 * for a moment. Its merge then began about 0.3 ns ahead of the held taps'. Slow inverters
 * hold q back until the selects have risen on hold, and settle well inside the pulse.
-xndelayq qd qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; L 1.5 for a delay of a few gates
-xpdelayq qd qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.5 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice the nmos for equal edges
-xndelayqb qbd q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; as xndelayq
-xpdelayqb qbd q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.5 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as xpdelayq
+xndelayq qd qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; L 3 for a delay of about 1 ns
+xpdelayq qd qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=3 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice the nmos for equal edges
+xndelayqb qbd q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; as xndelayq
+xpdelayqb qbd q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=3 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as xpdelayq
 
 * SELECT
 * selp is high when q is high or hold is low, and seln likewise with qb. Each switch gate has
