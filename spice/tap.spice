@@ -21,17 +21,21 @@ xpkeepqb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 
 * LATCH OUTPUT DELAY
 * The latch opens on clkb and its output used to reach the selects about 0.25 ns before
 * hold fell, so a tap whose bit changed raised one select early and pulled the other low
-* for a moment, and its merge began about 0.3 ns ahead of the held taps'. A starved
-* inverter into a capacitor holds q back until the selects have risen on hold. A plain
-* long-channel inverter did the same but its gate-drain capacitance threw its output
-* 0.7 V past the rails, which slowed the switch gates of a toggling tap at ff_hot.
-xndelay qd qb nstarve vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, small gate-drain coupling
-xnstarve nstarve vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; long channel at full gate drive sets the fall
-xpdelay qd qb pstarve vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice the nmos
-xpstarve pstarve vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=4 nf=1 ad=0.37 as=0.37 pd=2.84 ps=2.84  ; three times xnstarve for equal edges
-xcapdelay vss qd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; about 35 fF, about 1 ns with the starved inverter at tt
-xndelayb qbd qd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, squares up the slow edge
-xpdelayb qbd qd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice the nmos
+* for a moment, and its merge began about 0.3 ns ahead of the held taps'. Starved
+* inverters into capacitors hold q and qb back until the selects have risen on hold.
+* Plain long-channel inverters threw their outputs 0.7 V past the rails through their
+* gate-drain capacitance, and one delayed edge squared up for the other side made the two
+* selects differ, so both sides have their own equal delay.
+xndelayq qd qb nstarveq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, small gate-drain coupling
+xnstarveq nstarveq vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; long channel at full gate drive sets the fall
+xpdelayq qd qb pstarveq vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice the nmos
+xpstarveq pstarveq vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=4 nf=1 ad=0.37 as=0.37 pd=2.84 ps=2.84  ; three times xnstarveq for equal edges
+xcapq vss qd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; about 35 fF, about 1 ns with the starved inverter at tt
+xndelayqb qbd q nstarveqb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; as xndelayq
+xnstarveqb nstarveqb vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; as xnstarveq
+xpdelayqb qbd q pstarveqb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as xpdelayq
+xpstarveqb pstarveqb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=4 nf=1 ad=0.37 as=0.37 pd=2.84 ps=2.84  ; as xpstarveq
+xcapqb vss qbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; as xcapq
 
 * SELECT
 * selp is high when q is high or hold is low, and seln likewise with qb. Each switch gate has
