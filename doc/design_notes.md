@@ -285,8 +285,9 @@ Each tap first had its own pulse generator. The 32 generators drew about
 and on a mismatch draw the taps released at scattered instants, which took
 the trim bench's impulse transient from about 140 s to 390 s of CPU at tt.
 One generator in the clock buffer now drives hold to every tap through a
-driver sized like the clkb driver. hold still falls one gate after clkb
-rises, ahead of any latch output, so no select glitches.
+driver sized like the clkb driver. hold falls one gate after clkb rises,
+which turned out to be later than the latch output (see "A changing bit
+started its merge early").
 
 ### The off side's mid node bled into its output
 With the merge pulse the trim bench refused its impulse record, because the
@@ -299,6 +300,52 @@ at DC the same node rests at 0.45 V. A minimum lvt pmos per side, gated by the
 side's select, now pulls the mid node of the off side down to about vcasc. The
 held output at the sample instant is 0.06% short of DC, and the clock-period
 mean rose from 0.973 to 0.982 of DC on the same deck.
+
+### A changing bit started its merge early
+The clock mean's toggle term of the model (see "The clock mean follows the
+output level times the toggle count") came from the select race. A scratch
+copy of the model's steering run with the internal nodes of taps 9, 12 and 22
+saved showed it at tt. The latches open on clkb, and q crossed half supply
+0.59 ns after the falling edge, while hold crossed at 0.74 ns. In a tap whose
+bit changed, the new side's select therefore rose on q before hold, and the
+old side's select dipped for 0.2 ns because qb and hold were both high on its
+pull-down. The new side's switch gate fell at 0.83 ns against 1.15 ns in a
+held tap, so the switch joined the tail to the clamped mid node before the
+equalizer turned on. The tail of tap 9 fell 42 mV further, vlow took a
+28 mV larger kick, and both outputs of the toggling clocks sagged by about
+3 mV for the first 10 ns. The charge that the outputs lost depended on their
+levels, which gave 5.8 ppm per unit toggled.
+
+The selects now take q and qb through a delay, so they rise on hold alone and
+the latch output moves while both switches are already on. It must settle
+before hold rises at the end of the pulse. Each of q and qb has its own
+starved inverter into about 35 fF. The toggle term fell to -0.2 ppm at ff_hot
+and the sndr row passed at all three corners (attempts, sndr).
+
+### Long-channel delay inverters kicked the selects
+Plain inverters of L 3 gave the delay at tt, but their gate-drain capacitance
+threw qd to 2.67 V and qbd to -0.72 V when q switched. At ff_hot vlow sits at
+1.0 to 1.1 V during the pulse, so the drivers have little gate drive and the
+switch gates only cross 1.2 V about 3 ns after the edge. The kicks arrived
+inside that slow fall, the gates of a toggling tap fell 20 to 30 mV behind
+those of a held tap, and the toggle term came back at -1.4 ppm (82.5 dB). The
+starved inverter switches with minimum devices into its capacitor, so its
+output stays within the rails.
+
+A first starved version delayed only qd and took qbd from it through a fast
+inverter. The two selects then saw different edges, a rise and a fall of the
+same unit no longer moved opposite charges (0.013 fC a unit apart at ff_hot),
+and the model turned that into a second harmonic of -87.6 dBc. Each side now
+has its own equal delay.
+
+### The model's steering fit at its tolerance
+The steering run is solved at a relative tolerance of 1e-4, and at tt its
+clock means scatter by about 25 uV. With the L 3 inverters the model bench
+fitted -0.38 ppm and a rise and fall charge sum of -0.0045 fC a unit, which
+gave 90.9 dB. The same circuit in a scratch copy of the steering run at
+1e-5 gave +0.23 ppm and +0.0007 fC, and 97.4 dB from the distortion terms
+alone. At this level the figure at tt moves by a few dB from run to run with
+any change that shifts the time steps.
 
 ## Benches
 
