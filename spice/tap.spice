@@ -29,8 +29,8 @@ xpkeepqb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 
 xndelayq qd qb nstarveq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, small gate-drain coupling
 xnstarveq nstarveq vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; long channel at full gate drive sets the fall
 xpdelayq qd qb pstarveq vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice the nmos
-xpstarveq pstarveq vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice xnstarveq, rise and fall within 1.5 to 1 at ff_hot
-xcapq vss qd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; about 9 fF, 35 fF took 2.5 ns at ff_hot and left the edge too near the end of the pulse
+xpstarveq pstarveq vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice xnstarveq, at W 1.26 the rise led the fall by 1.5 to 1 at ff_hot
+xcapq vss qd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; about 9 fF, 35 fF took up to 2.8 ns at ss_cold, too near the end of the pulse
 xndelayqb qbd q nstarveqb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; as xndelayq
 xnstarveqb nstarveqb vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; as xnstarveq
 xpdelayqb qbd q pstarveqb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as xpdelayq

@@ -135,12 +135,54 @@ figures with five runs sharing the machine.
 | Attempt | Change | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | first model | circuit of commit b111b73 as it stands, model with a toggle term in the clock mean | 70.6 | 95.9 | 70.2 |
+| 1 | selects take q and qb through inverters of L 0.8, about 0.2 ns at tt | 88.1 | | |
+| 2 | as 1 with L 1.5, about 0.5 ns at tt | 89.3 | | |
+| 3 | as 1 with L 3, 0.8 to 1.1 ns at ff_hot | 90.9 | 75.6 | 82.5 |
+| 4 | qd from a starved inverter into 35 fF, qbd squared up from qd | | | 86.8 |
+| 5 | a starved inverter into 35 fF for each of q and qb | 86.9 | 72.0 | 95.2 |
+| 6 | as 5 on about 9 fF, pmos starving device at W 0.84 | 88.0 | 77.4 | 93.7 |
 
 Figures in dB of sndr_db from `signoff sim signoff/ourson_taps.toml model
---corner C --samples 0 -j 1`. The tt figure comes from the nominal run of
-`make model-long`, the others from their own runs. At tt and ff_hot the
-third harmonic (-70.7 and -70.3 dBc) sets the figure. It comes from the clock
-mean's gain of about 6 ppm per unit that changes side (design notes, "The clock
-mean follows the output level times the toggle count"). The sample-instant
-values give 98.7 to 98.8 dB at the same corners, where the noise sets the
-figure. No circuit change has been tried yet.
+--corner C --samples 0 -j 1` on the committed tap of each attempt (the first
+row as recorded before). The fitted terms behind them:
+
+| Attempt | toggle_mean_ppm tt, ss_cold, ff_hot | rise plus fall charge, fC, tt, ss_cold, ff_hot | harmonics, dBc, worst corner |
+|---|---|---|---|
+| first model | 5.79, , | 0.0013, , | third -70.7 at tt |
+| 1 | 0.68, , | 0.0045, , | third -89.4, second -95.8 at tt |
+| 2 | -0.20, , | 0.0083, , | second -90.5 at tt |
+| 3 | -0.38, -3.13, -1.44 | -0.0045, -0.0106, -0.0006 | third -76.0 at ss_cold |
+| 4 | , , -0.24 | , , -0.0132 | second -87.6 at ff_hot |
+| 5 | -0.83, 4.91, -0.22 | -0.0017, 0.0027, 0.0014 | third -72.1 at ss_cold |
+| 6 | -0.72, -2.45, 0.31 | -0.0017, 0.0114, -0.0025 | third -78.1, second -87.0 at ss_cold |
+
+The select race and the fixes are described in the design notes ("A changing
+bit started its merge early" and "Long-channel delay inverters kicked the
+selects"). Attempts 1 to 3 placed the delayed edge by the length of plain
+inverters. Their Miller kick grew with the length, and at ff_hot it landed
+inside the slow fall of the switch gates. Attempt 4 made the two selects
+unequal. Attempt 5 delayed q by 2.5 to 2.8 ns at ss_cold (a scratch steering
+run with saved nodes), so qd was still settling when hold rose at 5.76 ns
+and the toggling taps' off-side selects fell 30 ps late. Attempt 6 shortened
+the delay.
+
+The row is unmet at ss_cold and at tt after six attempts, and attempt 6 is
+the committed circuit. Its best figures are 88.0 dB at tt, 77.4 dB at ss_cold
+and 93.7 dB at ff_hot. At ss_cold the first model met the row (95.9 dB), and
+every attempt that delays the latch output misses it there (attempts 3, 5
+and 6), so a delayed q transition inside the pulse makes a toggle term of its
+own at ss_cold. That mechanism has not been traced in the waveforms yet. One
+candidate is the select's series pull-down: the q device sits next to the
+select, so when it turns on during the pulse the select shares its charge
+with the stack node below it, which the hold device has left at vss. Putting
+the hold device next to the select, or a restoring buffer between the select
+and its driver, would keep that dip off the switch gates. The toggle row
+gives 0.4 uV at ff_hot with attempt 6 (`signoff sim signoff/ourson_taps.toml
+toggle --corner ff_hot -j 1`).
+
+At tt the steering fit resolves the toggle term to a few tenths of a ppm
+only. Its residual is 26 to 42 uV at tt against 7 to 10 uV at ff_hot, and the
+circuit of attempt 3 gave +0.23 ppm and 0.0007 fC in a scratch copy of the
+steering run at a relative tolerance of 1e-5, where the bench had fitted
+-0.38 ppm and -0.0045 fC. The tt figures of attempts 1 to 6 therefore differ
+by about as much as the fit scatters.

@@ -319,8 +319,15 @@ levels, which gave 5.8 ppm per unit toggled.
 The selects now take q and qb through a delay, so they rise on hold alone and
 the latch output moves while both switches are already on. It must settle
 before hold rises at the end of the pulse. Each of q and qb has its own
-starved inverter into about 35 fF. The toggle term fell to -0.2 ppm at ff_hot
-and the sndr row passed at all three corners (attempts, sndr).
+starved inverter into about 9 fF. The toggle term fell to -0.7 ppm at tt and
++0.3 ppm at ff_hot, where the sndr row now gives 88.0 and 93.7 dB. At ss_cold
+the delayed q brings a toggle term of its own (-2.4 ppm, 77.4 dB), where the
+first cut had none, and the row stays open there (attempts, sndr).
+
+With a delay of 2.5 to 2.8 ns at ss_cold (35 fF), qd was still settling when
+hold rose at 5.76 ns. The off-side select of a toggling tap then fell 30 ps
+after those of the held taps, and the outputs differed by about 1 mV for
+10 ns after the pulse.
 
 ### Long-channel delay inverters kicked the selects
 Plain inverters of L 3 gave the delay at tt, but their gate-drain capacitance
@@ -539,8 +546,8 @@ held ones by about 2 uV, as the toggle row says. Their clock-period means
 differ by +413 to +451 uV at +333 mV and by the same amount, negative, at
 -333 mV. The extra output sits between about 6 and 25 ns after the falling
 edge, just after the merge pulse, and nearly all of it is on the side at the
-lower voltage (outn at +333 mV). We have not traced it to a device yet. It
-acts as a charge per change of side that depends on the voltage of the side
+lower voltage (outn at +333 mV). Its cause is traced in "A changing bit
+started its merge early". It acts as a charge per change of side that depends on the voltage of the side
 that a tap moves onto, so the error is the output level times the number of
 units that changed side.
 
@@ -553,7 +560,7 @@ mean gain of 0.9692, where the stream bench measured 0.9693 from its own
 harmonic at -70.7 dBc and an SNDR of 70.6 dB at tt. At ss_cold the same run
 shows no toggle term above its numerical noise. The toggle row and the stream
 row both read the sample instants, where the output has recovered, so neither
-can see this. The circuit is not changed yet, and the sndr row stays open.
+can see this. These are the figures of the circuit before the latch delay.
 
 ### Full-scale noise falls faster than flicker
 A fit of white plus flicker noise missed the full-scale density at 20 Hz by
