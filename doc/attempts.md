@@ -177,8 +177,9 @@ select, so when it turns on during the pulse the select shares its charge
 with the stack node below it, which the hold device has left at vss. Putting
 the hold device next to the select, or a restoring buffer between the select
 and its driver, would keep that dip off the switch gates. The toggle row
-gives 0.4 uV at ff_hot with attempt 6 (`signoff sim signoff/ourson_taps.toml
-toggle --corner ff_hot -j 1`).
+gives 0.5 uV at tt and 0.4 uV at ff_hot with attempt 6 (`signoff sim
+signoff/ourson_taps.toml toggle --corner C -j 1`), and 1.8 uV at tt with
+attempt 3.
 
 At tt the steering fit resolves the toggle term to a few tenths of a ppm
 only. Its residual is 26 to 42 uV at tt against 7 to 10 uV at ff_hot, and the
