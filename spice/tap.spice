@@ -18,20 +18,38 @@ xpkeepq q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 p
 xnkeepqb qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; L 0.5 keeps the keeper weaker than the pass gates
 xpkeepqb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; L 0.5 keeps the keeper weaker than the pass gates
 
+* LATCH OUTPUT DELAY
+* The latch opens on clkb and its output used to reach the selects about 0.25 ns before
+* hold fell, so a tap whose bit changed raised one select early and pulled the other low
+* for a moment, and its merge began about 0.3 ns ahead of the held taps'. Starved
+* inverters into capacitors hold q and qb back until the selects have risen on hold.
+* Plain long-channel inverters threw their outputs 0.7 V past the rails through their
+* gate-drain capacitance, and one delayed edge squared up for the other side made the two
+* selects differ, so both sides have their own equal delay.
+xndelayq qd qb nstarveq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, small gate-drain coupling
+xnstarveq nstarveq vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; long channel at full gate drive sets the fall
+xpdelayq qd qb pstarveq vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice the nmos
+xpstarveq pstarveq vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice xnstarveq, at W 1.26 the rise led the fall by 1.5 to 1 at ff_hot
+xcapq vss qd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; about 9 fF, 35 fF took up to 2.8 ns at ss_cold, too near the end of the pulse
+xndelayqb qbd q nstarveqb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; as xndelayq
+xnstarveqb nstarveqb vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; as xnstarveq
+xpdelayqb qbd q pstarveqb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as xpdelayq
+xpstarveqb pstarveqb vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as xpstarveq
+xcapqb vss qbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as xcapq
+
 * SELECT
 * selp is high when q is high or hold is low, and seln likewise with qb. Each switch gate has
 * a single pull-down driven by its select, so a tap whose bit changes turns over the same
 * driver gates as one whose bit holds. With q and the pulse on separate pull-downs, a bit
 * change turned a pair of drivers over, and their channel charge left the toggling run 1 mV
-* higher on vlow. hold falls one gate after clkb rises, before the latch output moves, so
-* neither select glitches.
-xnselp1 selp qb selpstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice minimum for two in series
+* higher on vlow. qd and qbd move only after hold has fallen, so neither select glitches.
+xnselp1 selp qbd selpstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice minimum for two in series
 xnselp2 selpstack hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice minimum for two in series
-xpselp1 selp qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as the nmos, two in parallel
+xpselp1 selp qbd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as the nmos, two in parallel
 xpselp2 selp hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as the nmos, two in parallel
-xnseln1 seln q selnstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice minimum for two in series
+xnseln1 seln qd selnstack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice minimum for two in series
 xnseln2 selnstack hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; twice minimum for two in series
-xpseln1 seln q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as the nmos, two in parallel
+xpseln1 seln qd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as the nmos, two in parallel
 xpseln2 seln hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84  ; as the nmos, two in parallel
 
 * DRIVERS

@@ -329,8 +329,9 @@ Each tap first had its own pulse generator. The 32 generators drew about
 and on a mismatch draw the taps released at scattered instants, which took
 the trim bench's impulse transient from about 140 s to 390 s of CPU at tt.
 One generator in the clock buffer now drives hold to every tap through a
-driver sized like the clkb driver. hold still falls one gate after clkb
-rises, ahead of any latch output, so no select glitches.
+driver sized like the clkb driver. hold falls one gate after clkb rises,
+which turned out to be later than the latch output (see "A changing bit
+started its merge early").
 
 ### The off side's mid node bled into its output
 With the merge pulse the trim bench refused its impulse record, because the
@@ -343,6 +344,59 @@ at DC the same node rests at 0.45 V. A minimum lvt pmos per side, gated by the
 side's select, now pulls the mid node of the off side down to about vcasc. The
 held output at the sample instant is 0.06% short of DC, and the clock-period
 mean rose from 0.973 to 0.982 of DC on the same deck.
+
+### A changing bit started its merge early
+The clock mean's toggle term of the model (see "The clock mean follows the
+output level times the toggle count") came from the select race. A scratch
+copy of the model's steering run with the internal nodes of taps 9, 12 and 22
+saved showed it at tt. The latches open on clkb, and q crossed half supply
+0.59 ns after the falling edge, while hold crossed at 0.74 ns. In a tap whose
+bit changed, the new side's select therefore rose on q before hold, and the
+old side's select dipped for 0.2 ns because qb and hold were both high on its
+pull-down. The new side's switch gate fell at 0.83 ns against 1.15 ns in a
+held tap, so the switch joined the tail to the clamped mid node before the
+equalizer turned on. The tail of tap 9 fell 42 mV further, vlow took a
+28 mV larger kick, and both outputs of the toggling clocks sagged by about
+3 mV for the first 10 ns. The charge that the outputs lost depended on their
+levels, which gave 5.8 ppm per unit toggled.
+
+The selects now take q and qb through a delay, so they rise on hold alone and
+the latch output moves while both switches are already on. It must settle
+before hold rises at the end of the pulse. Each of q and qb has its own
+starved inverter into about 9 fF. The toggle term fell to -0.7 ppm at tt and
++0.3 ppm at ff_hot, where the sndr row now gives 88.0 and 93.7 dB. At ss_cold
+the delayed q brings a toggle term of its own (-2.4 ppm, 77.4 dB), where the
+first cut had none, and the row stays open there (attempts, sndr).
+
+With a delay of 2.5 to 2.8 ns at ss_cold (35 fF), qd was still settling when
+hold rose at 5.76 ns. The off-side select of a toggling tap then fell 30 ps
+after those of the held taps, and the outputs differed by about 1 mV for
+10 ns after the pulse.
+
+### Long-channel delay inverters kicked the selects
+Plain inverters of L 3 gave the delay at tt, but their gate-drain capacitance
+threw qd to 2.67 V and qbd to -0.72 V when q switched. At ff_hot vlow sits at
+1.0 to 1.1 V during the pulse, so the drivers have little gate drive and the
+switch gates only cross 1.2 V about 3 ns after the edge. The kicks arrived
+inside that slow fall, the gates of a toggling tap fell 20 to 30 mV behind
+those of a held tap, and the toggle term came back at -1.4 ppm (82.5 dB). The
+starved inverter switches with minimum devices into its capacitor, so its
+output stays within the rails.
+
+A first starved version delayed only qd and took qbd from it through a fast
+inverter. The two selects then saw different edges, a rise and a fall of the
+same unit no longer moved opposite charges (0.013 fC a unit apart at ff_hot),
+and the model turned that into a second harmonic of -87.6 dBc. Each side now
+has its own equal delay.
+
+### The model's steering fit at its tolerance
+The steering run is solved at a relative tolerance of 1e-4, and at tt its
+clock means scatter by about 25 uV. With the L 3 inverters the model bench
+fitted -0.38 ppm and a rise and fall charge sum of -0.0045 fC a unit, which
+gave 90.9 dB. The same circuit in a scratch copy of the steering run at
+1e-5 gave +0.23 ppm and +0.0007 fC, and 97.4 dB from the distortion terms
+alone. At this level the figure at tt moves by a few dB from run to run with
+any change that shifts the time steps.
 
 ## Benches
 
@@ -591,8 +645,8 @@ held ones by about 2 uV, as the toggle row says. Their clock-period means
 differ by +413 to +451 uV at +333 mV and by the same amount, negative, at
 -333 mV. The extra output sits between about 6 and 25 ns after the falling
 edge, just after the merge pulse, and nearly all of it is on the side at the
-lower voltage (outn at +333 mV). We have not traced it to a device yet. It
-acts as a charge per change of side that depends on the voltage of the side
+lower voltage (outn at +333 mV). Its cause is traced in "A changing bit
+started its merge early". It acts as a charge per change of side that depends on the voltage of the side
 that a tap moves onto, so the error is the output level times the number of
 units that changed side.
 
@@ -605,7 +659,7 @@ mean gain of 0.9692, where the stream bench measured 0.9693 from its own
 harmonic at -70.7 dBc and an SNDR of 70.6 dB at tt. At ss_cold the same run
 shows no toggle term above its numerical noise. The toggle row and the stream
 row both read the sample instants, where the output has recovered, so neither
-can see this. The circuit is not changed yet, and the sndr row stays open.
+can see this. These are the figures of the circuit before the latch delay.
 
 ### The stream's own clock means carry the toggle term
 The stream bench compares its 128 clocks with the model, whose parameters
