@@ -88,6 +88,22 @@ cascode has 50 mV. The start-up at ss_lowrc_hot now takes 2.002 us and
 misses its row by 2 ns, and the bypass step there grew to -0.59%. These
 runs took about 60 CPU-minutes, two at a time.
 
+### Start-up after the bias change
+
+Commit 3a90c22 changed the switch rails' level branch, the bypass timer and
+the op-amp's ramp feed-forward (design notes, "The quiet line was left low
+when its bypass opened" and "The loop rang when a 1.89 V ramp stopped"). The
+startup bench then ran at all six crossings (`doc/attempts.md`, startup and
+bypass_step at the crossings):
+
+| Figure | Limit | ss_cold_1v89 | ff_hot_1v71 | ss_lowrc_cold | ss_lowrc_hot | ff_highrc_cold | ff_highrc_hot |
+|---|---|---|---|---|---|---|---|
+| settle_us | at most 2 | 1.74 | 0.60 | 1.73 | 1.47 | 1.64 | 1.42 |
+| bypass_step_pct | -0.1 to 0.1 (project) | +0.005 | +0.007 | -0.012 | -0.007 | +0.003 | +0.009 |
+
+The other benches have not been run at the crossings on these bias circuits
+or on the tap of commit 78d3527.
+
 The misses below were written for the first run and are kept as they were
 found. Those still open after the rerun are listed in `signoff/pending`
 with the rerun's figures.
