@@ -5,9 +5,10 @@ The plan was broken by reviewers who saw only the requirements and the plan.
 Each finding below came with a failing case worked by hand, and the plan was
 fixed before any circuit was drawn. A second reading of the plan later added
 R11. R12 to R15 came from a review of the first cut, its netlists, waveforms
-and sign-off run, with two short runs at tt worked by the reviewer. The last
-column names the bench, test or row that covers the finding, or the later
-work that will.
+and sign-off run, with two short runs at tt worked by the reviewer. R16 came
+from the behavioural model's first runs and R17 from the corner crossings,
+both while the specification was being completed. The last column names the
+bench, test or row that covers the finding, or says that it is still open.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +150,10 @@ work that will.
      - ``toggle`` bench (project row ``toggle``, at most 10 uV at every
        corner); ``rails`` bench (project row ``rail_stability``, the vlow
        regulator's phase margin); ``stream`` bench prints residual_pct and
-       the gain of its clock-period means (mean_gain); ``fit`` row.
+       the gain of its clock-period means (mean_gain); ``fit`` row; the
+       ``model`` bench takes a signal-times-toggle-count gain term, at the
+       sample instant and in the clock mean, from its own steering run of the
+       whole circuit, and the ``sndr`` row judges it at every corner (R16).
    * - R13
      - The loop's own noise moved every unit together. It cancelled at the
        mid-scale code of the noise row, but with every tap on outp it was
@@ -167,7 +171,9 @@ work that will.
        resistors checked against 4kT/R; leakage shift across the filter
        (project row ``filter_leakage``); the step left when the bypass opens
        (project row ``bypass_step``); ``startup`` and ``stability`` rows with
-       the filters in place.
+       the filters in place; the ``model`` bench takes the mid-scale and
+       full-scale densities from its own .noise runs, the difference as
+       noise that scales with the signal, into the ``sndr`` row.
    * - R14
      - Six draws gave an untrimmed full scale of 0.556 to 0.626 V, most of it
        op-amp offset from the degenerated split tails, and one draw already
@@ -176,7 +182,9 @@ work that will.
      - One op-amp tail with source resistors, and a larger input pair and
        mirror.
      - ``make mismatch``: thirty fixed-seed draws at tt, each within -8% and
-       +9% of 0.6 V before trim, recorded in ``doc/mismatch.md``.
+       +9% of 0.6 V before trim, recorded in ``doc/mismatch.md`` from commit
+       9546aab and not rerun since the switch drive changed; the ``fullscale``
+       row's six draws at each corner in every sign-off run.
    * - R15
      - A trim run took 283 to 327 s of CPU, and with the extracted array,
        the model, the logic and the flow the whole run came to about 280
@@ -194,6 +202,36 @@ work that will.
        260 CPU-minutes, so the budget of 180 is open.
      - The README's table of CPU time for every bench, taken from the
        sign-off run that made its figures; the pending list.
+   * - R16
+     - The behavioural model's steering run showed that the clock-period mean
+       of a tap that changes side loses charge in proportion to the output
+       level, 5.8 ppm of gain per unit toggled at tt, which is a third
+       harmonic of -70.7 dBc and an SNDR of 70.6 dB on a -3 dBFS 1 kHz tone.
+       The latch output reached the selects about 0.15 ns before the merge
+       pulse did, so a changing tap began its merge early and joined its
+       tail to the clamped mid node. The toggle and stream rows read the
+       sample instants and could not see it.
+     - serious
+     - The selects take the latch outputs through matched starved-inverter
+       delays, so they rise on the pulse alone. This met the row at ff_hot
+       and reached it at tt, but a delayed q inside the pulse makes a toggle
+       term of its own at ss_cold, not yet traced, so the row is open.
+     - ``model`` bench (``sndr`` row at every corner, its toggle_mean_ppm
+       and charges); ``stream`` bench figures mean_agreement_pct and
+       mean_agreement_untoggled_pct, which show the same term in the
+       stream's own clock means; ``doc/attempts.md``; the pending list.
+   * - R17
+     - At ss_lowrc_hot the start-up took 2.002 us against 2 us and the
+       bypass left a full-scale step of -0.59%. The bypass closed while the
+       switch rails' filtered reference (quiet) was still about 0.2 V low,
+       and the filter then held that error for 0.4 s. At 1.89 V the loop
+       also undershot by 2.5% when the supply ramp stopped.
+     - serious
+     - The bypass timer holds until quiet has settled, the switch rails'
+       level branch runs at a higher current, and the op-amp's ramp
+       feed-forward is halved.
+     - ``startup`` bench at every corner (``startup`` and ``bypass_step``
+       rows) and at all six crossings (``doc/crossings.md``).
 
 Not reached by the reviewers: the op-amp's phase margin with the gate line as
 its load, the vcas bias, latch metastability at reset release, the extraction

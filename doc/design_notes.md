@@ -1,7 +1,7 @@
 # Design notes
 
-Each note is a failure met while building the first cut, with its cause and
-the fix that went in. Figures come from the block runs or benches named in
+Each note is a failure met while building the design, with its cause and
+the fix that went in, or a plain statement that none has gone in yet. Figures come from the block runs or benches named in
 the note.
 
 ## Coefficients
