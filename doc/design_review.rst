@@ -48,9 +48,10 @@ bench, test or row that covers the finding, or says that it is still open.
      - serious
      - A common-gate lvt cascode above each switch, for an output-to-tail
        isolation of at least 300.
-     - Tap block runs (tail excursion at a transition). The charge per
-       transition as a model input and the ``sndr`` row come with the
-       behavioural model (pending).
+     - Tap block runs (tail excursion at a transition). The ``model``
+       bench fits a charge per unit steered each way from its steering run
+       (-6.94 and +6.94 fC at tt in the sign-off run of dd35e0b, a delay
+       that adds no distortion) into the ``sndr`` row at every corner.
    * - R4
      - With no trim code at nominal, the first samples after reset carry the
        whole gain error, 0.67% plus 0.8% drift against the 1% stream limit.
@@ -95,7 +96,9 @@ bench, test or row that covers the finding, or says that it is still open.
      - minor
      - Shares of -105, -97, -100 and -100 dBFS, total -93.7 dBFS, so 90.7 dB,
        with 1.5 ps of edge asymmetry.
-     - Model pytest per term, with the behavioural model (pending).
+     - ``test_model.py``: each term alone against a known answer (the
+       modulator's own SQNR, a noise density's in-band rms, the toggle
+       term's third harmonic, rise and fall charges told apart).
    * - R9
      - At ss_cold the 10 us ramp reaches 1.71 V at its last point, so a
        crossing measure may find nothing and keep an old value.
@@ -198,8 +201,12 @@ bench, test or row that covers the finding, or says that it is still open.
        merged, because the flat extraction took a trim run to 627 to 761 s.
        The merge pulse then doubled the time step count of every clocked
        transient. Stream and trim run at a charge tolerance of 0.1 pC and
-       the toggle deck over 6 clocks, and the whole run still takes about
-       260 CPU-minutes, so the budget of 180 is open.
+       the toggle deck over 6 clocks. The XSPICE delay line cuts trtol to 1,
+       and the trim and toggle decks now set it back (xtrtol 14 with a
+       damped trapezoidal rule), which saved 41 to 47% of a trim run. With
+       the model, the stream's own model runs, the logic, the flow and four
+       planted faults the whole ``.ci/run`` of commit dd35e0b took 316
+       CPU-minutes, so the budget of 180 is open.
      - The README's table of CPU time for every bench, taken from the
        sign-off run that made its figures; the pending list.
    * - R16
@@ -213,9 +220,11 @@ bench, test or row that covers the finding, or says that it is still open.
        sample instants and could not see it.
      - serious
      - The selects take the latch outputs through matched starved-inverter
-       delays, so they rise on the pulse alone. This met the row at ff_hot
-       and reached it at tt, but a delayed q inside the pulse makes a toggle
-       term of its own at ss_cold, not yet traced, so the row is open.
+       delays, so they rise on the pulse alone. In the sign-off run of
+       commit dd35e0b this gives 89.6 dB at ff_hot and 87.6 dB at tt, but a
+       delayed q inside the pulse, with the switch rails of R17, makes a
+       toggle term of its own at ss_cold (71.8 dB), not yet traced, so the
+       row is open after six recorded attempts.
      - ``model`` bench (``sndr`` row at every corner, its toggle_mean_ppm
        and charges); ``stream`` bench figures mean_agreement_pct and
        mean_agreement_untoggled_pct, which show the same term in the

@@ -54,62 +54,47 @@ pins. The delay line (`rtl/delay_line.sv`) drives them.
 
 ## Results
 
-Figures from the `signoff run` of commit cdfb770 in CI's set-up (schematic
-blocks with the extracted unit array, estimated wiring elsewhere). Worst over
-mismatch where samples are listed. The model, logic and flow rows are not
-built yet and are listed in `signoff/pending` with the corner crossings that
-miss a row (`doc/crossings.md`).
-
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| stream: worst sample against the ideal FIR, % of 0.6 V | at most 1 | 0.061 | 0.081 | 0.032 |
-| stream: first sample after reset, % of 0.6 V | (reported) | 0.060 | 0.081 | 0.008 |
-| stream: rms residual after gain and offset, % of 0.6 V | (reported) | 0.0069 | 0.0098 | 0.0102 |
-| stream: gain of the samples; of the clock-period means | (reported) | 0.9995; 0.9693 | 0.9995; 0.9663 | 1.0000; 0.9709 |
-| power over the stream, delay line excluded, mW | at most 1.5 at tt | 0.877 | 0.735 | 1.079 |
-| full scale after trim, 6 mismatch samples, extracted array, V | 0.582 to 0.618 | 0.5980 to 0.6021 | 0.5977 to 0.6022 | 0.5982 to 0.6020 |
-| full scale before trim, 6 samples, V | (reported) | 0.5921 to 0.6109 | 0.5921 to 0.6108 | 0.5922 to 0.6110 |
-| trim code chosen at 27 C and 1.8 V, samples 1 to 6 | (reported) | 7 6 8 6 7 6 | 7 6 8 6 7 6 | 7 6 8 6 7 6 |
-| fit of the impulse against the DC tap currents, 6 samples, % of largest tap | at most 0.5 | 0.096 | 0.197 | 0.139 |
-| in-band noise at mid-scale, dB below full scale (.noise estimate) | at least 94 (stretch 100) | 103.7 | 103.4 | 104.0 |
-| in-band noise with every tap on outp, dB below full scale | at least 94 (project) | 100.8 | 100.0 | 101.0 |
-| full-scale shift from leakage across the gate-line filter, % | within 0.1 (project) | 1.9e-05 | 0.00019 | 0.00018 |
-| V-to-I loop phase margin, worse of codes 0 and 15, deg | at least 60 | 71.5 | 74.5 | 68.7 |
-| V-to-I loop phase margin with the filters bypassed, deg | (reported) | 60.9 | 62.6 | 58.7 |
-| vlow regulator phase margin, worse of 0 and 8 uA, deg | at least 60 (project) | 72.5 | 76.7 | 67.7 |
-| bias start-up from the supply at 1.71 V, us | at most 2 | 1.28 | 0.94 | 1.67 |
-| step when the filter bypass opens, % of full scale | within 0.1 (project) | -0.050 | -0.032 | -0.090 |
-| headroom, smallest Vds - Vdsat, mV | at least 50 (project) | 69.7 | 72.2 | 64.6 |
-| toggle: 218 units toggling against the code held, uV | at most 10 (project) | 1.9 | 4.0 | 1.5 |
-| latch hold margin at the kit flip-flop's least clock-to-q, ns | at least 0.1 (project) | 0.37 | 0.52 | 0.26 |
-
-The drawn unit array (`signoff/unit_array.toml`) has its own row, the worst
-tap current against its coefficient times the reference stack's current over
-49, on the extracted netlist with six mismatch samples at each corner: 0.83% at worst against its limit of 1.5%.
-
-The drawn unit array takes 21943 um2 (unit_array.area_um2, 151.25 by 145.08 um), with DRC, LVS and extraction passed in the same run.
+The datasheet (`doc/datasheet.md`) gives every row of the specification
+with its limit, its figure at each corner and where the figure comes from
+(model, schematic or extracted array), from the `signoff run` of commit
+dd35e0b in CI's set-up. That run ends SIGNOFF OPEN for `ourson_taps`, and
+SIGNOFF PASS for the drawn array. Every row is measured. What is open is listed
+in `signoff/pending`:
+- the SNDR row, 87.6 dB at tt, 71.8 dB at ss_cold and 89.6 dB at ff_hot
+  against 88 dB from the behavioural model, after six recorded attempts;
+- the planted fault aimed at the SNDR row, which cannot be caught while the
+  row fails without it;
+- the headroom and the vlow regulator's margin at some crossings of the
+  specification's ranges (`doc/crossings.md`);
+- the CI budget of 180 CPU-minutes.
 
 ## CPU time
 
-CPU time of every bench in that run, from the trim bench's own ngspice
-figures and, for the other benches, the wall time of each single-threaded run
-while eight ran at once, which bounds its CPU time from above.
+CPU time of every bench in that run. The command benches print their own
+ngspice CPU time (trim, model, stream with its model block runs). For the
+deck benches and the logic and flow benches the figure is the wall time of
+each single-threaded run while eight ran at once, which bounds its CPU time
+from above.
 
-| Bench | Runs | CPU s a run | CPU minutes |
-|---|---|---|---|
-| loop | 3 | 305 to 573 | 22.0 |
-| noise | 3 | 170 to 355 | 14.5 |
-| rails | 3 | 97 to 111 | 5.2 |
-| startup | 3 | 152 to 192 | 8.5 |
-| stream | 3 | 1103 to 1261 | 59.2 |
-| toggle | 3 | 419 to 490 | 22.7 |
-| trim | 18 | 306 to 396 | 106.5 |
+| Bench | Runs | CPU s a run | CPU-minutes | Source |
+|---|---|---|---|---|
+| stream, with its model block runs | 3 | 1542 to 1736 | 82.5 | own CPU figure |
+| trim | 18 | 244 to 292 | 80.0 | own CPU figure |
+| loop | 3 | 530 to 727 | 31.4 | wall time |
+| model | 21 | 23 to 60 a draw, 309 to 430 nominal | 30.1 | own CPU figure |
+| toggle | 3 | 359 to 406 | 18.8 | wall time |
+| noise | 3 | 179 to 390 | 14.2 | wall time |
+| startup | 3 | 158 to 171 | 8.2 | wall time |
+| rails | 3 | 129 to 181 | 8.0 | wall time |
+| flow | 1 | 215 | 3.6 | wall time |
+| logic | 1 | 30 | 0.5 | wall time |
+| planted faults (four) | 10 | | 38.0 | wall time |
 
-The benches come to 238.5 CPU-minutes, and the whole `make check`,
-with the build, the tests, the planted faults and the drawn array's own run,
-to 255 CPU-minutes (45 minutes on 8 cores). That is over the
+The benches come to 277 CPU-minutes and the faults to about 38.
+
+The whole `.ci/run` took 316 CPU-minutes (user and system time of every
+process, `/usr/bin/time`), 61 minutes on 8 cores. That is over the
 project's budget of 180 CPU-minutes for CI, and `signoff/pending` lists it.
-The merge pulse doubled the time steps of every clocked transient.
 
 ## Running it
 

@@ -141,6 +141,7 @@ figures with five runs sharing the machine.
 | 4 | qd from a starved inverter into 35 fF, qbd squared up from qd | | | 86.8 |
 | 5 | a starved inverter into 35 fF for each of q and qb | 86.9 | 72.0 | 95.2 |
 | 6 | as 5 on about 9 fF, pmos starving device at W 0.84 | 88.0 | 77.4 | 93.7 |
+| 6 in the sign-off run | attempt 6 with the bias of commit 3a90c22, sign-off run of commit dd35e0b | 87.6 | 71.8 | 89.6 |
 
 The first row came from the model bench's nominal runs before any change: tt from `make model-long`
 (`signoff sim signoff/ourson_taps.toml model --corner tt --samples 30 -j 2`), ss_cold and ff_hot from
@@ -184,6 +185,13 @@ and its driver, would keep that dip off the switch gates. The toggle row
 gives 0.5 uV at tt and 0.4 uV at ff_hot with attempt 6 (`signoff sim
 signoff/ourson_taps.toml toggle --corner C -j 1`), and 1.8 uV at tt with
 attempt 3.
+
+The sign-off run of commit dd35e0b holds attempt 6 with the new bias of
+commit 3a90c22 (switch rails' level branch, bypass timer and op-amp
+feed-forward), which no attempt above had. Its ss_cold run fits a toggle
+term of +4.97 ppm (71.8 dB, third harmonic -72.0 dBc) where attempt 6 alone
+fitted -2.45 ppm, so the ss_cold term also depends on the switch rails, and
+tt gives 87.6 dB with +0.79 ppm. The row stays open with these figures.
 
 At tt the steering fit resolves the toggle term to a few tenths of a ppm
 only. Its residual is 26 to 42 uV at tt against 7 to 10 uV at ff_hot, and the
@@ -349,3 +357,17 @@ bypass was still closed at the end of the run at ss_cold, which the bench
 prints as 100%. The step was the offset of quiet, not charge from the bypass.
 At the other three crossings attempt 7 gives +0.005% at ss_cold_1v89, +0.007%
 at ff_hot_1v71 and -0.012% at ss_lowrc_cold.
+
+## Whole sign-off run CPU time (project budget of 180 CPU-minutes for CI)
+
+| Attempt | Change | Whole `.ci/run`, CPU-minutes | Benches, CPU-minutes |
+|---|---|---|---|
+| before | sign-off run of commit cdfb770 | 255 | 238.5 |
+| 1 | trim impulse at xtrtol 14, xmu 0.4 and 0.01 pC (above) | | trim 80.0 in place of 106.5 |
+| 2 | the same settings in the stream deck | | rejected: the clock means moved by 1.3% (design notes, "The trim bench's solver settings moved the stream's clock means") |
+| 3 | the same settings in the toggle deck | | toggle 18.8 in place of 22.7 (wall time) |
+| after | sign-off run of commit dd35e0b, which adds the model (21 runs), the stream's own model block runs, the logic and flow benches and two faults | 316 | 277, with 38 more in the four planted faults |
+
+The run after still misses the budget. The stream (128 clocks at trtol 1,
+because of its XSPICE delay line) and the trim bench (18 draws) are two
+thirds of it, and the model adds its block runs at every corner and draw.
