@@ -190,7 +190,9 @@ the audio band sees the mean. Its parameters at tt in the same run:
 | SNDR of the sample-instant values, dB | 98.7 |
 | second harmonic of the clock means, dBc | -104.8 |
 
-`doc/model.md` records a 2^20-clock record and thirty stopband draws at tt.
+`doc/model.md` records a 2^20-clock record and thirty stopband draws at tt
+on commit 535b6bd, before the tap's latch delay went in, and has not been
+rerun since.
 
 ## Supply current
 
