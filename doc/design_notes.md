@@ -389,6 +389,20 @@ same unit no longer moved opposite charges (0.013 fC a unit apart at ff_hot),
 and the model turned that into a second harmonic of -87.6 dBc. Each side now
 has its own equal delay.
 
+### The ss_cold term sits in one direction of the swap
+The sign-off run of commit dd35e0b gives 71.8 dB at ss_cold. We read its
+steering record (model/ss_cold in that run) clock by clock, against the last
+held clock of the same code. The clocks that swap the low and high groups
+back to the centre-high code differ from the held ones by 2 to 3 uV in the
+mean, but the one clock that swaps them the other way at +333 mV (clock 5)
+is 206 uV low, nearly all of it between 6 and 12 ns after the falling edge.
+At tt and ff_hot every swap moves by 40 to 60 uV, with the same sign for
+both directions at one output level. So at ss_cold one edge of the delayed
+latch output, rising or falling, comes late or kicks the selects in one
+direction only. The next step is a probed steering run at ss_cold that
+compares qd and qbd with hold and the switch gates on that clock. No change
+has gone in for it yet.
+
 ### The model's steering fit at its tolerance
 The steering run is solved at a relative tolerance of 1e-4, and at tt its
 clock means scatter by about 25 uV. With the L 3 inverters the model bench
