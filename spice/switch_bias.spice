@@ -37,7 +37,7 @@ xnleveldiode nlevel nlevel vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 
 xnswitch replica nlevel vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16 mult=16
 
 * NMOS SINKS
-xnref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=6 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=4 mult=4  ; weak inversion, low Vdsat so vcasc can sit near ground, the same W and L as every sink so the ratios hold
+xnref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=6 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=4 mult=4  ; weak inversion, low Vdsat so vcasc can sit near ground, the same W and L as the other nbias sinks so the ratios hold
 xncascode cascref nbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=6 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=2 mult=2
 
 * VCASC FOLLOWER
