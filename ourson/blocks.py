@@ -58,6 +58,13 @@ STEERING = (
 # (0.67 mV at the second falling edge), so they are left out of every fit.
 SETTLING_CLOCKS = 2
 RECORD_MARGIN_S = 1e-9         # past the last window, which wrdata's digits would otherwise cut
+# The steering record is solved by Gear's method at a relative tolerance of 1e-5 with steps
+# of at most 0.1 ns. The trapezoidal rule rang on the switch gates as the merge pulse ended,
+# and the output's 30 ns decay was spanned by 4 ns steps, so single clock means moved by up to
+# 0.3 mV at ss_cold and the fit took that for toggle terms (design notes).
+STEERING_METHOD = "gear"
+STEERING_RELTOL = 1e-5
+MAX_STEP_S = 0.1e-9
 
 FIGURE = re.compile(r"^model: (\w+) = (\S+)\s*$", re.MULTILINE)
 
@@ -209,12 +216,13 @@ def steering_control(clocks, reltol):
     lines = [
         "* STEERING",
         "option klu",
+        f"option method = {STEERING_METHOD}",
         f"option reltol = {reltol}",
         "alter vselect dc = 0",
         *(f"alter rfixed{k} = {OPEN_OHM}" for k in range(TAPS)),
         *(f"alter rline{k} = {DRIVE_OHM}" for k in range(TAPS)),
         "save v(outp) v(outn) v(vdd)",
-        f"tran 10n {stop:.6e}",
+        f"tran 10n {stop:.6e} 0 {MAX_STEP_S:.3e}",
         f"wrdata {record_name('tran_outp')} v(outp)",
         f"wrdata {record_name('tran_outn')} v(outn)",
         f"wrdata {record_name('tran_vdd')} v(vdd)",
@@ -222,7 +230,7 @@ def steering_control(clocks, reltol):
     return lines
 
 
-def deck(header, netlist, dc=True, noise=False, steering=False, pattern=STEERING, reltol=1e-4):
+def deck(header, netlist, dc=True, noise=False, steering=False, pattern=STEERING, reltol=STEERING_RELTOL):
     body = ["", ".control", "set num_threads = 1"]
     if dc:
         body += [""] + dc_control()
@@ -425,7 +433,7 @@ def read_steering(folder, pattern=STEERING, vdd=None):
     return Steering(bits, samples, means)
 
 
-def steering(folder, header, netlist, vdd, temperature, pattern=STEERING, reltol=1e-4):
+def steering(folder, header, netlist, vdd, temperature, pattern=STEERING, reltol=STEERING_RELTOL):
     """Samples and clock means of the steering pattern, from one ngspice run."""
     log, cpu = run(folder, deck(header, netlist, dc=False, steering=True, pattern=pattern, reltol=reltol))
     check_log(log, temperature)
@@ -442,7 +450,7 @@ class Nominal:
     cpu_s: float
 
 
-def nominal(folder, header, netlist, vdd, temperature, reltol=1e-4):
+def nominal(folder, header, netlist, vdd, temperature, reltol=STEERING_RELTOL):
     """DC points, both noise densities and the steering record from a single parse of the circuit."""
     log, cpu = run(folder, deck(header, netlist, dc=True, noise=True, steering=True, reltol=reltol))
     check_log(log, temperature)

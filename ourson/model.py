@@ -250,9 +250,10 @@ def fit_steering(params, bits, samples_v, means_v, skip):
     bits is clocks by taps, with the clock before the first holding the same
     bits. Each memory pole of MEMORY_GRID is tried in rising order, and a longer
     memory replaces a shorter one only if it lowers the rms residual of the
-    samples and means together by more than MEMORY_GAIN. The record's own
-    numerical noise (about 30 uV at a relative tolerance of 1e-4) otherwise
-    picks a long pole at random where the toggle terms are too small to show.
+    samples and means together by more than MEMORY_GAIN. The residual that
+    the model cannot follow (9 to 31 uV, mostly clock means that differ between
+    codes of one DC level) otherwise picks a long pole at random where the
+    toggle terms are too small to show.
     Returns the parameters and the rms residual in volts.
     """
     bits = np.asarray(bits)

@@ -142,6 +142,7 @@ figures with five runs sharing the machine.
 | 5 | a starved inverter into 35 fF for each of q and qb | 86.9 | 72.0 | 95.2 |
 | 6 | as 5 on about 9 fF, pmos starving device at W 0.84 | 88.0 | 77.4 | 93.7 |
 | 6 in the sign-off run | attempt 6 with the bias of commit 3a90c22, sign-off run of commit dd35e0b | 87.6 | 71.8 | 89.6 |
+| 7 | circuit of 6 in the sign-off run, steering record by Gear's method at 1e-5 with steps of at most 0.1 ns | 94.0 | 91.1 | 96.8 |
 
 The first row came from the model bench's nominal runs before any change: tt from `make model-long`
 (`signoff sim signoff/ourson_taps.toml model --corner tt --samples 30 -j 2`), ss_cold and ff_hot from
@@ -160,6 +161,7 @@ row as recorded before). The fitted terms behind them:
 | 4 | , , -0.24 | , , -0.0132 | second -87.6 at ff_hot |
 | 5 | -0.83, 4.91, -0.22 | -0.0017, 0.0027, 0.0014 | third -72.1 at ss_cold |
 | 6 | -0.72, -2.45, 0.31 | -0.0017, 0.0114, -0.0025 | third -78.1, second -87.0 at ss_cold |
+| 7 | 0.33, 0.46, 0.19 | 0.0009, 0.0027, 0.0002 | third -92.9, second -99.6 at ss_cold |
 
 The select race and the fixes are described in the design notes ("A changing
 bit started its merge early" and "Long-channel delay inverters kicked the
@@ -171,34 +173,24 @@ run with saved nodes), so qd was still settling when hold rose at 5.76 ns
 and the toggling taps' off-side selects fell 30 ps late. Attempt 6 shortened
 the delay.
 
-The row is unmet at ss_cold and at tt after six attempts, and attempt 6 is
-the committed circuit. Its best figures are 88.0 dB at tt, 77.4 dB at ss_cold
-and 93.7 dB at ff_hot. At ss_cold the first model met the row (95.9 dB), and
-every attempt that delays the latch output misses it there (attempts 3, 5
-and 6), so a delayed q transition inside the pulse makes a toggle term of its
-own at ss_cold. That mechanism has not been traced in the waveforms yet. One
-candidate is the select's series pull-down: the q device sits next to the
-select, so when it turns on during the pulse the select shares its charge
-with the stack node below it, which the hold device has left at vss. Putting
-the hold device next to the select, or a restoring buffer between the select
-and its driver, would keep that dip off the switch gates. The toggle row
-gives 0.5 uV at tt and 0.4 uV at ff_hot with attempt 6 (`signoff sim
-signoff/ourson_taps.toml toggle --corner C -j 1`), and 1.8 uV at tt with
-attempt 3.
-
-The sign-off run of commit dd35e0b holds attempt 6 with the new bias of
-commit 3a90c22 (switch rails' level branch, bypass timer and op-amp
-feed-forward), which no attempt above had. Its ss_cold run fits a toggle
-term of +4.97 ppm (71.8 dB, third harmonic -72.0 dBc) where attempt 6 alone
-fitted -2.45 ppm, so the ss_cold term also depends on the switch rails, and
-tt gives 87.6 dB with +0.79 ppm. The row stays open with these figures.
-
-At tt the steering fit resolves the toggle term to a few tenths of a ppm
-only. Its residual is 26 to 42 uV at tt against 7 to 10 uV at ff_hot, and the
-circuit of attempt 3 gave +0.23 ppm and 0.0007 fC in a scratch copy of the
-steering run at a relative tolerance of 1e-5, where the bench had fitted
--0.38 ppm and -0.0045 fC. The tt figures of attempts 1 to 6 therefore differ
-by about as much as the fit scatters.
+Attempts 1 to 6 and the sign-off run of commit dd35e0b read the steering
+record as the trapezoidal rule solved it at a relative tolerance of 1e-4.
+Attempt 7 changes no circuit. A scratch steering run at ss_cold with the tap
+currents metered showed that record to be wrong by up to 0.3 mV in single
+clock means: the solver spanned the output's decay after each pulse with
+4 ns steps, and with shorter steps its gates and currents rang at the end of
+the pulse (design notes, "The steering record was solved too loosely"). Gear's
+method at 1e-5 with steps of at most 0.1 ns and the trapezoidal rule at
+trtol 1, 1e-5 and 0.1 ns agree within 5 uV on every toggled clock, and the
+model bench now solves the steering record the first way. Attempt 7 is
+`signoff sim signoff/ourson_taps.toml model --corner C --samples 0 -j 1` on
+commit bd8ac7d with that change (block runs of 89 to 97 s of CPU in place of
+36 to 39 s). The row is met at every corner, with the fitted terms of the
+table above. The ss_cold terms of attempts 3, 5 and 6 and of the sign-off
+run of commit dd35e0b came from the same solver error, and the select-stack
+candidate above was never needed. The tt figures of attempts 1 to 6 carry
+the same error, so they rank the circuits only roughly. With the merge pulse
+tied off (the planted model fault) the same bench gives 81.9 dB at tt.
 
 ## Trim run CPU time (project budget of 180 CPU-minutes for CI)
 

@@ -389,28 +389,49 @@ same unit no longer moved opposite charges (0.013 fC a unit apart at ff_hot),
 and the model turned that into a second harmonic of -87.6 dBc. Each side now
 has its own equal delay.
 
-### The ss_cold term sits in one direction of the swap
-The sign-off run of commit dd35e0b gives 71.8 dB at ss_cold. We read its
-steering record (model/ss_cold in that run) clock by clock, against the last
-held clock of the same code. The clocks that swap the low and high groups
-back to the centre-high code differ from the held ones by 2 to 3 uV in the
-mean, but the one clock that swaps them the other way at +333 mV (clock 5)
-is 206 uV low, nearly all of it between 6 and 12 ns after the falling edge.
-At tt and ff_hot every swap moves by 40 to 60 uV, with the same sign for
-both directions at one output level. So at ss_cold one edge of the delayed
-latch output, rising or falling, comes late or kicks the selects in one
-direction only. The next step is a probed steering run at ss_cold that
-compares qd and qbd with hold and the switch gates on that clock. No change
-has gone in for it yet.
+### The steering record was solved too loosely
+The ss_cold toggle term was the solver's, not the circuit's. The steering
+run used the trapezoidal rule at a relative tolerance of 1e-4, and two errors
+reached the clock means:
+- The output decays for about 30 ns after each merge pulse, and the solver
+  spanned that decay with steps of up to 4 ns. The trapezoid of those points
+  put up to 0.2 mV into single clock means of a held code.
+- With the step held to 0.25 ns, the switch gates, selects and tap currents
+  rang from step to step as the pulse ended. The held taps' off gates of the
+  toggling clocks rose about 40 ps late, and their outputs lost 0.27 mV, at
+  both output levels with the sign of the level. The fit read that as -3.1 ppm
+  a unit.
 
-### The model's steering fit at its tolerance
-The steering run is solved at a relative tolerance of 1e-4, and at tt its
-clock means scatter by about 25 uV. With the L 3 inverters the model bench
-fitted -0.38 ppm and a rise and fall charge sum of -0.0045 fC a unit, which
-gave 90.9 dB. The same circuit in a scratch copy of the steering run at
-1e-5 gave +0.23 ppm and +0.0007 fC, and 97.4 dB from the distortion terms
-alone. At this level the figure at tt moves by a few dB from run to run with
-any change that shifts the time steps.
+We compared scratch copies of the steering run at ss_cold (commit bd8ac7d).
+The held clocks of one code repeat to within the first column, and the toggled
+columns give the clocks into (1,1,0) and (0,1,1) against the held clocks of
+the same code at +333 mV:
+
+| Solver | Held clocks repeat, uV | Into (1,1,0), uV | Into (0,1,1), uV | CPU, s |
+|---|---|---|---|---|
+| trapezoidal, 1e-4, free steps | 100 to 200 | not readable | not readable | 32 |
+| trapezoidal, 1e-4, 0.25 ns | 1 to 5 | -260 | -280 | 70 |
+| Gear, 1e-4, 0.25 ns | 1 | +70 | +44 | 64 |
+| Gear, 1e-5, 0.25 ns | 8 to 15 | +18 | -8 and -3 | 71 |
+| Gear, 1e-5, 0.1 ns | 1 | +27 | +4 and -1 | 114 |
+| trapezoidal with trtol 1, 1e-5, 0.1 ns | 0.2 | +23 | -2 | 712 |
+
+The last two rows agree within 5 uV by two different methods, so the
+steering run now uses Gear's method at 1e-5 with steps of at most 0.1 ns. The
+model then fits 0.33, 0.46 and 0.19 ppm at tt, ss_cold and ff_hot. The
+trapezoidal records had given 0.79 ppm at tt and 4.97 ppm at ss_cold (-3.1 ppm
+with the step held to 0.25 ns). A scratch run with the
+vlow rail replaced by an ideal source had taken the trapezoidal term away as
+well, because the ringing reached the held taps through the switch gates that
+sit on vlow.
+
+The same record shows what is left. The clocks into (1,1,0) stay 20 to 30 uV
+larger in magnitude than the held ones, and so do those into (0,0,1) at
+-333 mV, while the other direction moves by less than 8 uV. The model takes
+this as its toggle term. Codes of one DC level also differ in their clock
+means (by 0.1 mV between (1,1,0) and (0,1,1) at ss_cold), because the low and
+high groups sit at different places in the drawn array. That is linear, and
+it is most of the fit's residual.
 
 ## Benches
 
