@@ -12,69 +12,69 @@ to outn. U[n] is the number of units that changed side, through a one-pole memor
 
 The tap currents and the load come from the DC points, the gains, toggle terms and charges from a least-squares fit to a 20-clock steering run of the whole circuit, and the densities from .noise at the mid-scale and full-scale codes. The SNDR is read on the clock means, which the audio band sees.
 
-The runs were made by `signoff sim signoff/ourson_taps.toml model --corner tt --samples 30 -j 2` on commit 535b6bd, at tt (27 C, 1.8 V). The nominal run's block records give the parameters of a 1056768-clock record of a -3 dBFS 1 kHz tone (Hann window, tone on a bin, 8192 lead clocks dropped), and each mismatch draw's DC points give its stopband.
+The runs were made by `signoff sim signoff/ourson_taps.toml model --corner tt --samples 30 -j 2` on commit aafa3a9, at tt (27 C, 1.8 V). The nominal run's block records give the parameters of a 1056768-clock record of a -3 dBFS 1 kHz tone (Hann window, tone on a bin, 8192 lead clocks dropped), and each mismatch draw's DC points give its stopband.
 
 | Record figure | Value |
 |---|---|
-| SNDR of the clock means, 20 Hz to 20 kHz, dB (specification: at least 88) | 70.67 |
-| SNDR of the sample-instant values, dB | 98.70 |
-| second harmonic, dBc | -108.1 |
-| third harmonic, dBc | -70.7 |
+| SNDR of the clock means, 20 Hz to 20 kHz, dB (specification: at least 88) | 94.01 |
+| SNDR of the sample-instant values, dB | 98.73 |
+| second harmonic, dBc | -110.2 |
+| third harmonic, dBc | -96.0 |
 
 | Parameter | Value |
 |---|---|
 | load_ohm | 2400.18 |
-| full_scale_v | 0.600107 |
-| offset_uv | 0.014175 |
-| sample_gain | 0.999163 |
-| sample_offset_uv | -0.801042 |
-| mean_gain | 0.967818 |
-| mean_offset_uv | -7.35747 |
-| toggle_sample_ppm | 0.00897742 |
-| toggle_mean_ppm | 5.79307 |
+| full_scale_v | 0.600122 |
+| offset_uv | 0.012955 |
+| sample_gain | 0.999151 |
+| sample_offset_uv | -0.689719 |
+| mean_gain | 0.967742 |
+| mean_offset_uv | -4.65666 |
+| toggle_sample_ppm | -0.0114247 |
+| toggle_mean_ppm | 0.326043 |
 | toggle_memory | 0 |
-| rise_charge_fc | -7.0116 |
-| fall_charge_fc | 7.01291 |
-| unit_white_nv_rthz | 13.8273 |
-| unit_flicker_nv_at_1hz | 756.164 |
+| rise_charge_fc | -6.95576 |
+| fall_charge_fc | 6.95665 |
+| unit_white_nv_rthz | 13.828 |
+| unit_flicker_nv_at_1hz | 756.393 |
 | unit_drift_nv_at_1hz | 0 |
-| common_white_nv_rthz | 5.64341 |
-| common_flicker_nv_at_1hz | 874.83 |
-| common_drift_nv_at_1hz | 4919.51 |
+| common_white_nv_rthz | 4.94129 |
+| common_flicker_nv_at_1hz | 798.303 |
+| common_drift_nv_at_1hz | 4896.22 |
 
-30 of 30 draws ran. The worst stopband is 48.32 dB (specification: at least 45 dB, stretch 50 dB).
+30 of 30 draws ran. The worst stopband is 48.13 dB (specification: at least 45 dB, stretch 50 dB).
 Every draw ran.
 No draw is below 45 dB.
 
 | Draw | Stopband, dB | Status |
 |---|---|---|
-| 1 | 48.53 | below the 50 dB stretch |
-| 2 | 49.01 | below the 50 dB stretch |
-| 3 | 48.57 | below the 50 dB stretch |
-| 4 | 48.89 | below the 50 dB stretch |
-| 5 | 50.02 | meets the stretch |
-| 6 | 50.30 | meets the stretch |
-| 7 | 49.32 | below the 50 dB stretch |
-| 8 | 49.16 | below the 50 dB stretch |
-| 9 | 48.55 | below the 50 dB stretch |
-| 10 | 49.30 | below the 50 dB stretch |
-| 11 | 48.95 | below the 50 dB stretch |
-| 12 | 49.56 | below the 50 dB stretch |
-| 13 | 49.83 | below the 50 dB stretch |
-| 14 | 48.95 | below the 50 dB stretch |
-| 15 | 48.55 | below the 50 dB stretch |
-| 16 | 49.17 | below the 50 dB stretch |
-| 17 | 48.63 | below the 50 dB stretch |
-| 18 | 49.72 | below the 50 dB stretch |
-| 19 | 48.56 | below the 50 dB stretch |
-| 20 | 49.54 | below the 50 dB stretch |
-| 21 | 49.16 | below the 50 dB stretch |
-| 22 | 48.88 | below the 50 dB stretch |
-| 23 | 49.10 | below the 50 dB stretch |
-| 24 | 48.78 | below the 50 dB stretch |
-| 25 | 48.68 | below the 50 dB stretch |
-| 26 | 49.53 | below the 50 dB stretch |
-| 27 | 48.91 | below the 50 dB stretch |
-| 28 | 49.71 | below the 50 dB stretch |
-| 29 | 49.08 | below the 50 dB stretch |
-| 30 | 48.32 | below the 50 dB stretch |
+| 1 | 48.19 | below the 50 dB stretch |
+| 2 | 50.15 | meets the stretch |
+| 3 | 49.12 | below the 50 dB stretch |
+| 4 | 49.79 | below the 50 dB stretch |
+| 5 | 49.35 | below the 50 dB stretch |
+| 6 | 48.27 | below the 50 dB stretch |
+| 7 | 48.54 | below the 50 dB stretch |
+| 8 | 48.87 | below the 50 dB stretch |
+| 9 | 49.11 | below the 50 dB stretch |
+| 10 | 48.91 | below the 50 dB stretch |
+| 11 | 48.85 | below the 50 dB stretch |
+| 12 | 49.44 | below the 50 dB stretch |
+| 13 | 48.87 | below the 50 dB stretch |
+| 14 | 49.64 | below the 50 dB stretch |
+| 15 | 48.81 | below the 50 dB stretch |
+| 16 | 49.68 | below the 50 dB stretch |
+| 17 | 50.11 | meets the stretch |
+| 18 | 49.37 | below the 50 dB stretch |
+| 19 | 48.63 | below the 50 dB stretch |
+| 20 | 49.67 | below the 50 dB stretch |
+| 21 | 48.95 | below the 50 dB stretch |
+| 22 | 49.04 | below the 50 dB stretch |
+| 23 | 48.96 | below the 50 dB stretch |
+| 24 | 48.94 | below the 50 dB stretch |
+| 25 | 48.13 | below the 50 dB stretch |
+| 26 | 49.01 | below the 50 dB stretch |
+| 27 | 48.95 | below the 50 dB stretch |
+| 28 | 48.28 | below the 50 dB stretch |
+| 29 | 50.06 | meets the stretch |
+| 30 | 48.35 | below the 50 dB stretch |
