@@ -172,6 +172,7 @@ def code_from_pins(pin_volts, vdd, tolerance=0.05):
 TRIM_TEMP_C = 27
 TRIM_VDD_V = 1.8
 SELECT = np.array([0, 1])      # every tap low, every tap high
+HIGH = SELECT[1:]              # the one point of the trim sweep
 OUTPUT_RANGE_V = (-1e-3, 0.7)  # the side with every tap off rests on its load at 0 V
 COMMON_RANGE_V = (0.45, 0.75)  # outp + outn, the whole array current in the loads
 LOAD_RANGE_OHM = (1.6e3, 3.6e3)  # a 2.4 kOhm load over the resistor corners, with room
@@ -181,9 +182,9 @@ LOAD_RANGE_OHM = (1.6e3, 3.6e3)  # a 2.4 kOhm load over the resistor corners, wi
 ARRAY_TOLERANCE = 5e-4
 CLOCK_LOW_FRACTION = 0.1
 SUPPLY_TOLERANCE_V = 1e-3
-# The impulse and the DC points are separate analyses of one parsed deck. A reset
-# between them would redraw the mismatch and move the all-zeros level by millivolts,
-# so the two must agree closely.
+# The lead samples of the impulse are held clocked levels, and the all-zeros level is
+# the transient's own operating point. A false or redrawn point moves one against the
+# other by millivolts, so the two must agree closely.
 SAME_DRAW_V = 1e-3 * TARGET_V
 STAGES = ("impulse", "trim", "corner")
 POINT_VECTORS = ("outp", "outn", "vdd", "clk", "trim0", "trim1", "trim2", "trim3")
@@ -268,13 +269,8 @@ def current_names(taps=TAPS):
     return [CASCODE_CURRENT.format(tap=k, side=side) for k in range(taps) for side in SIDES]
 
 
-def load_currents(path, select, taps=TAPS):
-    """Cascode drain currents of every tap at each DC point, as two arrays of points by taps.
-
-    The record is one wrdata table with a first line of vector names, the sweep
-    value in the first column, and exactly the columns of current_names in any
-    order.
-    """
+def _current_table(path, taps, first_only=False):
+    """Scale and cascode currents of a wrdata table, as (scale, {side: points by taps})."""
     path = Path(path)
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     if not lines:
@@ -285,7 +281,7 @@ def load_currents(path, select, taps=TAPS):
         raise ValueError(f"{path}: the columns are not the {len(expected)} cascode currents")
 
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
+    for number, line in enumerate(lines[1:2] if first_only else lines[1:], start=2):
         try:
             values = [float(field) for field in line.split()]
         except ValueError:
@@ -294,14 +290,56 @@ def load_currents(path, select, taps=TAPS):
             raise ValueError(f"{path}:{number}: expected {len(names)} finite numbers")
         rows.append(values)
     table = np.array(rows).reshape(-1, len(names))
-    select = np.asarray(select, dtype=float)
-    if table.shape[0] != select.size or np.any(np.abs(table[:, 0] - select) > 1e-6):
-        raise ValueError(f"{path}: currents were swept over {table[:, 0]}, not {select}")
 
     column = {name: index for index, name in enumerate(names)}
-    return {side: np.column_stack([table[:, column[CASCODE_CURRENT.format(tap=k, side=side)]]
-                                   for k in range(taps)])
-            for side in SIDES}
+    return table[:, 0], {side: np.column_stack([table[:, column[CASCODE_CURRENT.format(tap=k, side=side)]]
+                                                for k in range(taps)]).reshape(-1, taps)
+                         for side in SIDES}
+
+
+def load_currents(path, select, taps=TAPS):
+    """Cascode drain currents of every tap at each DC point, as two arrays of points by taps.
+
+    The record is one wrdata table with a first line of vector names, the sweep
+    value in the first column, and exactly the columns of current_names in any
+    order.
+    """
+    swept, currents = _current_table(path, taps)
+    select = np.asarray(select, dtype=float)
+    if swept.size != select.size or np.any(np.abs(swept - select) > 1e-6):
+        raise ValueError(f"{path}: currents were swept over {swept}, not {select}")
+    return currents
+
+
+def operating_point(folder, taps=TAPS):
+    """The every-tap-low point at trim conditions, from the first row of each impulse record.
+
+    The transient's operating point drives every tap input low through its 1 kOhm,
+    as the DC sweeps do with select at 0. Returns the point's vectors, as
+    load_points does, and its currents, as load_currents does.
+    """
+    folder = Path(folder)
+    point = {"select": SELECT[:1].astype(float)}
+    for name in POINT_VECTORS:
+        times, values = fir.load_samples(folder / record_name("impulse", name))
+        if times[0] != 0:
+            raise ValueError(f"impulse: {name} starts at {times[0]:.4e} s, not at the operating point")
+        point[name] = values[:1]
+    path = folder / record_name("impulse", CURRENTS)
+    times, currents = _current_table(path, taps, first_only=True)
+    if times.size != 1 or times[0] != 0:
+        raise ValueError(f"{path}: the currents do not start at the operating point")
+    return point, currents
+
+
+def trim_points(folder, taps=TAPS):
+    """Vectors and currents of every tap low (the operating point) and every tap high (the trim sweep)."""
+    folder = Path(folder)
+    low, low_currents = operating_point(folder, taps)
+    high = load_points(folder, "trim", HIGH)
+    high_currents = load_currents(folder / record_name("trim", CURRENTS), HIGH, taps)
+    points = {name: np.concatenate([low[name], high[name]]) for name in low}
+    return points, {side: np.vstack([low_currents[side], high_currents[side]]) for side in SIDES}
 
 
 def moved_currents(currents):
@@ -380,17 +418,16 @@ def report(folder, log_text, corner_temp, corner_vdd):
     samples = impulse_samples(folder, bits)
     fitted, _ = fit_taps(bits, samples)
 
-    trim = load_points(folder, "trim", SELECT)
+    trim, currents = trim_points(folder)
     check_points(trim, TRIM_VDD_V, "trim")
     if (code := point_code(trim, TRIM_VDD_V, "trim")) != NOMINAL_CODE:
         raise ValueError(f"trim: points ran at code {code}, not {NOMINAL_CODE}")
-    currents = load_currents(folder / record_name("trim", CURRENTS), SELECT)
     steps = current_steps(trim["outp"], trim["outn"], currents)
     all_zeros, all_ones = trim["outp"] - trim["outn"]
     lead = samples[: np.argmax(bits)]
     if np.any(np.abs(lead - all_zeros) > SAME_DRAW_V):
         raise ValueError(f"the impulse starts at {lead.min():.6f} to {lead.max():.6f} V, "
-                         f"but the DC point puts every tap low at {all_zeros:.6f} V")
+                         f"but the operating point puts every tap low at {all_zeros:.6f} V")
     untrimmed = fullscale_from_levels(float(all_ones), float(all_zeros))
     chosen = choose_code(untrimmed)
 

@@ -223,10 +223,10 @@ def side_currents(currents, high):
     return (on, off) if high else (off, on)
 
 
-def write_currents(path, select, rows, names=None):
+def write_currents(path, select, rows, names=None, scale="v-sweep"):
     """A wrdata table as ngspice writes it with wr_vecnames and wr_singlescale."""
     names = trim.current_names() if names is None else names
-    lines = ["v-sweep " + " ".join(names)]
+    lines = [f"{scale} " + " ".join(names)]
     lines += [" ".join(f"{value:.10e}" for value in (point, *row)) for point, row in zip(select, rows)]
     path.write_text("\n".join(lines) + "\n")
 
@@ -255,8 +255,12 @@ def write_sweep(folder, stage, select, outp, outn, vdd, code):
         write(folder / trim.record_name(stage, f"trim{bit}"), select, np.full(len(select), vdd * (code >> bit & 1)))
 
 
-def write_run(folder, currents, stop=None, swap=None, dc_shift=0.0):
-    """wrdata files of a linear array at 27 C and 1.8 V, held at a corner of 1.71 V."""
+def write_run(folder, currents, stop=None, swap=None, start_shift=0.0):
+    """wrdata files of a linear array at 27 C and 1.8 V, held at a corner of 1.71 V.
+
+    The impulse records start at the operating point, every tap low, and
+    start_shift moves that first row of outn alone.
+    """
     bits = trim.impulse_bits()
     period = stream.PERIOD_S
     stop = trim.record_stop(bits.size) if stop is None else stop
@@ -275,16 +279,17 @@ def write_run(folder, currents, stop=None, swap=None, dc_shift=0.0):
     times = np.array(times)
     keep = times <= stop
     levels = np.array(levels)[keep]
-    write(folder / trim.record_name("impulse", "outp"), times[keep], levels[:, 0])
-    write(folder / trim.record_name("impulse", "outn"), times[keep], levels[:, 1])
-    write(folder / trim.record_name("impulse", "vdd"), times[keep], np.full(keep.sum(), 1.8))
+    levels[0, 1] += start_shift
+    write_sweep(folder, "impulse", times[keep], levels[:, 0], levels[:, 1], 1.8, 7)
 
     dc_p, dc_n = dc_levels(currents)
-    write_sweep(folder, "trim", trim.SELECT, dc_p, dc_n + dc_shift, 1.8, 7)
+    write_sweep(folder, "trim", trim.HIGH, dc_p[1:], dc_n[1:], 1.8, 7)
     recorded = currents.copy()
     if swap:
         recorded[list(swap)] = recorded[list(swap[::-1])]
-    write_currents(folder / trim.record_name("trim", trim.CURRENTS), trim.SELECT, current_rows(recorded))
+    low, high = current_rows(recorded)
+    write_currents(folder / trim.record_name("impulse", trim.CURRENTS), times[keep], [low] * keep.sum(), scale="time")
+    write_currents(folder / trim.record_name("trim", trim.CURRENTS), trim.HIGH, [high])
 
     corner_p, corner_n = zip(*CORNER_LEVELS)
     write_sweep(folder, "corner", trim.SELECT, corner_p, corner_n, 1.71, 11)
@@ -313,8 +318,8 @@ def test_report_catches_swapped_current_taps(tmp_path):
 
 
 def test_report_refuses_another_draw(tmp_path):
-    # a load redrawn by 0.3% between the impulse and the DC points
-    write_run(tmp_path, RUN_UNIT_A * load(), dc_shift=0.003 * 0.57)
+    # a load redrawn by 0.3% between the operating point and the clocked samples
+    write_run(tmp_path, RUN_UNIT_A * load(), start_shift=0.003 * 0.57)
     with pytest.raises(ValueError, match="impulse starts"):
         trim.report(tmp_path, CLEAN_LOG, -40, 1.71)
 
@@ -343,25 +348,31 @@ def test_report_refuses_missing_record(run_folder):
         trim.report(run_folder, CLEAN_LOG, -40, 1.71)
 
 
-def test_report_refuses_garbled_record(run_folder):
-    path = run_folder / trim.record_name("trim", "outn")
+@pytest.mark.parametrize("stage", ["impulse", "trim", "corner"])
+def test_report_refuses_garbled_record(run_folder, stage):
+    path = run_folder / trim.record_name(stage, "outn")
     lines = path.read_text().splitlines()
-    lines[1] = lines[1].replace("e-", "x-")
+    lines[-1] = lines[-1].replace("e-", "x-")
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
         trim.report(run_folder, CLEAN_LOG, -40, 1.71)
 
 
-def test_report_refuses_short_sweep(run_folder):
+@pytest.mark.parametrize("stage", ["trim", "corner"])
+def test_report_refuses_other_sweep(run_folder, stage):
+    # the trim sweep solves every tap high alone, the corner sweep both points
     for name in trim.POINT_VECTORS:
-        path = run_folder / trim.record_name("trim", name)
-        path.write_text("".join(path.read_text().splitlines(keepends=True)[:-1]))
+        path = run_folder / trim.record_name(stage, name)
+        lines = path.read_text().splitlines(keepends=True)
+        path.write_text("".join(lines[:-1] if len(lines) > 1 else lines * 2))
     with pytest.raises(ValueError, match="swept over"):
         trim.report(run_folder, CLEAN_LOG, -40, 1.71)
 
 
 @pytest.mark.parametrize("stage, name, value, match", [
     ("trim", "clk", 1.8, "clock"),
+    ("impulse", "clk", 1.8, "clock"),
+    ("impulse", "trim1", 0.0, "code"),
     ("corner", "vdd", 1.8, "supply"),
     ("corner", "trim3", 0.0, "code"),
     ("corner", "trim0", 0.9, "between the rails"),
@@ -380,7 +391,7 @@ def test_report_refuses_dead_bias(tmp_path):
         trim.report(tmp_path, CLEAN_LOG, -40, 1.71)
 
 
-@pytest.mark.parametrize("stage", ["trim", "corner"])
+@pytest.mark.parametrize("stage", ["impulse", "trim", "corner"])
 def test_report_refuses_missing_currents(run_folder, stage):
     (run_folder / trim.record_name(stage, trim.CURRENTS)).unlink()
     with pytest.raises(OSError):
@@ -398,10 +409,60 @@ def test_report_refuses_false_corner_point(run_folder):
 
 def test_report_refuses_currents_in_another_unit(tmp_path):
     write_run(tmp_path, RUN_UNIT_A * load())
-    path = tmp_path / trim.record_name("trim", trim.CURRENTS)
-    write_currents(path, trim.SELECT, [1e3 * row for row in current_rows(RUN_UNIT_A * load())])
+    low, high = current_rows(RUN_UNIT_A * load())
+    write_currents(tmp_path / trim.record_name("impulse", trim.CURRENTS), [0.0], [1e3 * low], scale="time")
+    write_currents(tmp_path / trim.record_name("trim", trim.CURRENTS), trim.HIGH, [1e3 * high])
     with pytest.raises(ValueError, match="load of"):
         trim.report(tmp_path, CLEAN_LOG, -40, 1.71)
+
+
+def test_report_refuses_currents_of_two_units(tmp_path):
+    write_run(tmp_path, RUN_UNIT_A * load())
+    write_currents(tmp_path / trim.record_name("trim", trim.CURRENTS), trim.HIGH, [1e3 * current_rows(RUN_UNIT_A * load())[1]])
+    with pytest.raises(ValueError, match="false solution"):
+        trim.report(tmp_path, CLEAN_LOG, -40, 1.71)
+
+
+# OPERATING POINT
+
+def test_operating_point_reads_first_row(run_folder):
+    point, currents = trim.operating_point(run_folder)
+    on = RUN_UNIT_A * load()
+    dc_p, dc_n = dc_levels(on)
+    assert point["select"].tolist() == [0]
+    assert point["outp"] == pytest.approx([dc_p[0]], rel=1e-9) and point["outn"] == pytest.approx([dc_n[0]], rel=1e-9)
+    assert point["trim0"] == pytest.approx([1.8]) and point["trim3"] == pytest.approx([0])
+    assert currents["p"].shape == currents["n"].shape == (1, 32)
+    assert np.allclose(currents["n"][0], on, rtol=1e-9) and np.allclose(currents["p"][0], LEAK_A)
+
+
+def test_trim_points_put_every_tap_low_first(run_folder):
+    points, currents = trim.trim_points(run_folder)
+    dc_p, dc_n = dc_levels(RUN_UNIT_A * load())
+    assert points["select"].tolist() == [0, 1]
+    assert points["outp"] == pytest.approx(dc_p, rel=1e-9) and points["outn"] == pytest.approx(dc_n, rel=1e-9)
+    assert np.all(currents["p"][1] > currents["p"][0]) and np.all(currents["n"][0] > currents["n"][1])
+
+
+def test_operating_point_refuses_record_after_time_zero(run_folder):
+    path = run_folder / trim.record_name("impulse", "clk")
+    path.write_text("".join(path.read_text().splitlines(keepends=True)[1:]))
+    with pytest.raises(ValueError, match="operating point"):
+        trim.operating_point(run_folder)
+
+
+def test_operating_point_refuses_currents_after_time_zero(run_folder):
+    path = run_folder / trim.record_name("impulse", trim.CURRENTS)
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:1] + lines[2:]))
+    with pytest.raises(ValueError, match="operating point"):
+        trim.operating_point(run_folder)
+
+
+def test_operating_point_refuses_garbled_currents(run_folder):
+    edit_line(run_folder / trim.record_name("impulse", trim.CURRENTS), 1, lambda line: line.replace("e-", "x-", 1))
+    with pytest.raises(ValueError, match="not a number"):
+        trim.operating_point(run_folder)
 
 
 # CURRENT RECORD
