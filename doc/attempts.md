@@ -301,6 +301,82 @@ ff_hot pair as `signoff sim signoff/ourson_taps.toml trim --corner ff_hot
 options before. The goal of half the CPU is not met: the kept setting saves
 41 to 47%. The faster settings of attempts 5 and 6 drifted at ss_cold.
 
+### Where a run goes, at the kept settings
+
+We then split a whole run at tt sample 1 (the deck of commit bd8ac7d with
+`rusage all` after each analysis), in ngspice iterations and in s of CPU of
+ngspice 45 as CI runs it:
+
+| Part | Iterations | CPU, s |
+|---|---|---|
+| parse | | 6.8 |
+| transient's operating point | 544 | 7.5 |
+| impulse transient, 3037 time points (423 rejected) | 13212 | 154.4 |
+| DC points at trim conditions | 958 | 8.9 |
+| DC points at the corner | 958 | 10.5 |
+| whole run | 15672 | 188.1 |
+
+Device loading is 116 s of the transient and the KLU factorization 20 s, so
+its cost follows the iteration count. The time points are spread evenly over
+the record, about 72 a clock, and most lie within 2 ns of a clock edge. Each
+clock restarts the step five times: at both ends of each vclock edge and at the
+d_cosim output that follows the rising edge. The transient is 82% of the run,
+so halving the run needs 40 to 60% fewer transient iterations, and the settings
+above are already at the edge of a flat record at ss_cold.
+
+The transient attempts below ran the impulse over 11 clocks at tt sample 1
+(`tran 10n 0.9u`), against a run at trtol 1 and 0.01 pC as before. The kept
+settings take 3933 iterations there, with the samples 15.9 to 18.7 uV below the
+reference (spread 2.8 uV).
+
+| Attempt | Change | Iterations | Result |
+|---|---|---|---|
+| 9 | default sparse solver in place of KLU | 3933 | rejected: factorization 24.4 s against 5.1 s (ngspice 45 as CI runs it) |
+| 10 | itl4 from 1 to 20 | 3933 | rejected: no effect, the transient took the same iterations at every value |
+| 11 | abstol 1e-11 | 3934 | rejected: no effect |
+| 12 | vntol 1e-5 | 3827 | rejected: samples 17.2 to 21.7 uV low (spread 4.5 uV) for 3% fewer iterations |
+| 13 | gear at xtrtol 14 and 0.01 pC | 5534 | rejected: more iterations, samples 132 to 189 uV low |
+| 14 | minbreak 0.2 ns, to drop the breakpoint at the end of each clock edge | 3933 | rejected: no effect |
+| 15 | the same clock as a behavioural source, without breakpoints | 2858 | rejected: the steps crossed the clock edges and the outputs went wrong by up to 96 mV |
+
+The operating points were tried as `op` and as the two DC sweeps of the deck:
+
+| Attempt | Change | Iterations | Result |
+|---|---|---|---|
+| 16 | gminfactor 3, 30 or 100 in place of 10 | 1855 to 2380 for both DC sweeps, against 1916 | rejected: at 3 the trim sweep took 20% more and the corner sweep 26% fewer, at 30 and 100 both more |
+| 17 | stepped gmin (gminsteps 5 to 20) in place of dynamic gmin | 1596 to 1715 for the operating point, against 440 | rejected: every stepping failed and source stepping took over |
+| 18 | nodesets on the 45 top-level nodes of the macro at their tt values, plain Newton first | 37 for the operating point at tt | rejected: coarser values and most subsets of the nodes fell back to gmin stepping, and so did the tt values at ss_cold, each time 100 iterations dearer |
+| 19 (kept) | itl2 15 for the transient's operating point too | 440 in place of 544 | kept |
+| 20 (kept) | every tap low taken from the transient's operating point, so the trim sweep solves every tap high alone | 417 in place of 958 | kept |
+
+Attempt 18 converged with every value within 5 mV of the solution and failed
+with some 10 to 65 mV off. vlow and vcasc at trim conditions lie 0.10 and 0.08 V
+lower at ss_cold than at tt, and lower still at the corner points, so nodesets
+would need values for every process corner and both conditions, and a stale
+table would silently cost time.
+
+Figures of the kept bench (`signoff sim signoff/ourson_taps.toml trim --corner
+C --samples 2 -j 1`) against the bench of commit bd8ac7d, fullscale_v in V and
+fit_error_pct in %:
+
+| Run | fullscale before | fullscale after | fit before | fit after | samples moved, uV |
+|---|---|---|---|---|---|
+| tt sample 1 | 0.597076087 | 0.597076087 | 0.06109 | 0.06145 | -0.38 to +0.08 |
+| tt sample 2 | 0.599398876 | 0.599398876 | 0.08178 | 0.08081 | -1.01 to +0.19 |
+| ss_cold sample 1 | 0.596755386 | 0.596755386 | 0.10213 | 0.10208 | -0.05 to -0.02 |
+| ss_cold sample 2 | 0.598828592 | 0.598828592 | 0.11038 | 0.11038 | -0.00 to +0.01 |
+
+untrimmed_v and the code are unchanged to 1 nV on all four draws. The samples
+move only through the operating point, which itl2 15 lands about 0.1 uV away.
+A whole run at tt sample 1 takes 15027 iterations in place of 15672 (4.1%
+fewer). The two decks run side by side in ngspice 45 as CI runs it took 164.2
+and 165.2 s: the operating point 3.5 s in place of 5.2 s and the DC points
+at trim conditions 4.0 s in place of 9.9 s, while the two identical transients
+differed by 6.8 s with the load on the machine. The 64 currents that the
+transient now saves cost about 0.2 s. The goal of half the CPU is not met, and
+we found no setting that cuts the transient's iterations without moving the
+fit at ss_cold.
+
 ## startup at the crossings (limit 2 us)
 
 | Attempt | Change | tt | ss_cold | ss_lowrc_hot | ff_highrc_cold | ff_highrc_hot |

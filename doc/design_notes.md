@@ -534,7 +534,26 @@ The transient's operating point went to gmin stepping after plain Newton
 failed in every run, so noopiter now holds for it too. In the DC sweeps itl2
 bounds both the attempt from the point before and each gmin step. At 15 in
 place of 50 a pair of points at tt took 718 iterations in place of 1089, to
-the same levels within 0.2 uV, where 8 took 2108 and 25 took 772.
+the same levels within 0.2 uV, where 8 took 2108 and 25 took 772. itl2 15 now
+also holds for the transient's operating point, which took 440 iterations in
+place of 544 at tt sample 1 and moved the impulse samples by at most 1.0 uV.
+
+The transient's operating point is itself the every-tap-low point at trim
+conditions. Each tap input sits at 0 V behind 1 kOhm in both, through the
+d_cosim bridge in the transient and through its own source in the sweep, and
+the clock is low. The bench now reads that point and the 64 cascode currents
+from the first row of the impulse records, and the trim sweep solves every tap
+high alone. This saves one gmin-stepped point, 417 iterations in place of 958
+for the sweep, and left full scale, the untrimmed level and the code
+unchanged to 1 nV on two draws at tt and two at ss_cold. The lead samples are
+now checked against the transient's own operating point, which still refuses
+a clocked level that has left the DC level. Every tap high remains a separate
+analysis of the same parsed deck, as before.
+
+With both changes a run at tt sample 1 takes 15027 ngspice iterations in
+place of 15672, 4% fewer. The impulse transient is 13212 of them and 82% of
+the CPU, and we found no solver setting that cuts its iterations without
+moving the fit at ss_cold (attempts, "Trim run CPU time").
 
 ### The trim bench's solver settings moved the stream's clock means
 The stream deck holds the same d_cosim delay line, so it also runs at trtol 1.
