@@ -365,8 +365,10 @@ fit_error_pct in %:
 | tt sample 2 | 0.599398876 | 0.599398876 | 0.08178 | 0.08081 | -1.01 to +0.19 |
 | ss_cold sample 1 | 0.596755386 | 0.596755386 | 0.10213 | 0.10208 | -0.05 to -0.02 |
 | ss_cold sample 2 | 0.598828592 | 0.598828592 | 0.11038 | 0.11038 | -0.00 to +0.01 |
+| ff_hot sample 1 | 0.597352447 | 0.597352447 | 0.05160 | 0.05161 | -0.21 to +0.02 |
+| ff_hot sample 2 | 0.599938997 | 0.599938997 | 0.03115 | 0.03115 | +0.01 to +0.10 |
 
-untrimmed_v and the code are unchanged to 1 nV on all four draws. The samples
+untrimmed_v and the code are unchanged to 1 nV on all six draws. The samples
 move only through the operating point, which itl2 15 lands about 0.1 uV away.
 A whole run at tt sample 1 takes 15027 iterations in place of 15672 (4.1%
 fewer). The two decks run side by side in ngspice 45 as CI runs it took 164.2

@@ -545,7 +545,7 @@ the clock is low. The bench now reads that point and the 64 cascode currents
 from the first row of the impulse records, and the trim sweep solves every tap
 high alone. This saves one gmin-stepped point, 417 iterations in place of 958
 for the sweep, and left full scale, the untrimmed level and the code
-unchanged to 1 nV on two draws at tt and two at ss_cold. The lead samples are
+unchanged to 1 nV on two draws at each corner. The lead samples are
 now checked against the transient's own operating point, which still refuses
 a clocked level that has left the DC level. Every tap high remains a separate
 analysis of the same parsed deck, as before.
