@@ -366,8 +366,101 @@ at ff_hot_1v71 and -0.012% at ss_lowrc_cold.
 | 1 | trim impulse at xtrtol 14, xmu 0.4 and 0.01 pC (above) | | trim 80.0 in place of 106.5 |
 | 2 | the same settings in the stream deck | | rejected: the clock means moved by 1.3% (design notes, "The trim bench's solver settings moved the stream's clock means") |
 | 3 | the same settings in the toggle deck | | toggle 18.8 in place of 22.7 (wall time) |
+| 4 | solver settings of the stream deck, checked against two tighter reference runs ("Stream run CPU time" below) | | none kept: every setting that saved time moved the clock means |
 | after | sign-off run of commit dd35e0b, which adds the model (21 runs), the stream's own model block runs, the logic and flow benches and two faults | 316 | 277, with 38 more in the four planted faults |
 
 The run after still misses the budget. The stream (128 clocks at trtol 1,
 because of its XSPICE delay line) and the trim bench (18 draws) are two
 thirds of it, and the model adds its block runs at every corner and draw.
+
+## Stream run CPU time (project budget of 180 CPU-minutes for CI)
+
+The sign-off run of commit dd35e0b gives the stream bench 1542 to 1736 s of
+CPU a run, its model block runs included. On the shared machine, with two to
+eight simulations running, the same bench on commit bd8ac7d printed the same
+figures as that run and took:
+
+| Corner | Stream deck | Model block runs | Whole command |
+|---|---|---|---|
+| tt | 149.4 s | 32.2 s | 189.2 s |
+| ss_cold | 150.8 s | 33.8 s | 192.1 s |
+
+The first two columns are the bench's own CPU figures, and the last is user
+plus system time of `signoff sim signoff/ourson_taps.toml stream --corner C
+-j 1` under `/usr/bin/time`. The ratio between settings is what the attempts
+below compare, because the seconds move with the load on the machine.
+
+Nearly all of the time is the stream transient. ngspice `rusage` on the
+stream deck at tt gave 2.5 s to read and expand the deck, 2.1 s for the
+operating point and 151 s for the transient: 20843 time points, 4706 of them
+rejected, and 86583 Newton iterations, about 4.2 a point. Device loading was
+three quarters of the transient and KLU factoring most of the rest. A clock
+holds about 125 accepted points: about 65 in the 8 ns after the falling edge
+(the clock edge, the merge pulse and its end), about 43 around the rising
+edge and the data change, and about 15 in the rest of the period. The model
+block runs spent 2.9 s on the DC points, 1.0 s on the steering run's
+operating point and 25.6 s on its 20 clocks at reltol 1e-4. An itl4 of 20, a
+20 ns print step (so a 20 ns maximum step), abstol 1e-10 and vntol 1e-5 each
+left the iteration count within 2%, so the time points are set by the
+truncation error and the points rejected by it.
+
+Two reference runs of the first 20 clocks (15 samples) at tt agree with each
+other within 6.4 uV on every sample and 10 uV on every clock mean: trtol 1
+with reltol 1e-4 and chgtol 0.01 pC, and the deck's own settings with a
+maximum step of 50 ps. Against the second, the settings tried on the same 20
+clocks gave:
+
+| Attempt | Settings | Transient iterations | Samples, uV | Clock means, uV | Mean gain ratio |
+|---|---|---|---|---|---|
+| deck as committed | trtol 1 (forced), chgtol 0.1 pC | 12655 | -26 to -16 | -180 to +149 | 1.00005 |
+| 1 | xtrtol 7 | 7456 | -41 to -20 | -3960 to -2016 | 1.0071 |
+| 2 | xtrtol 7, chgtol 0.014 pC | 8689 | -41 to -19 | -6119 to -1007 | 1.0185 |
+| 3 | xtrtol 3, chgtol 0.033 pC | 9771 | -55 to -11 | -3540 to -327 | 0.9969 |
+| 4 | xtrtol 3 | 8894 | -60 to -15 | -4835 to +159 | 0.9955 |
+| 5 | xtrtol 2 | 10641 | -51 to -32 | -187 to +336 | 0.9997 |
+| 6 | xtrtol 2, chgtol 0.05 pC | 10585 | -43 to -17 | -1659 to +42 | 1.0037 |
+| 7 | xtrtol 7, chgtol 0.001 pC | 11582 | -13 to -1 | -2666 to +790 | 1.0079 |
+| 8 | xtrtol 4, chgtol 0.003 pC | 12755 | -15 to -10 | -701 to +198 | 1.0010 |
+| 9 | xmu 0.4 | 12197 | -11 to +1 | -1083 to +215 | 0.9968 |
+| 10 | xtrtol 7, gear | 8798 | -299 to -169 | -7384 to -3608 | 1.0131 |
+| 11 | reltol 2e-3, trtol 0.5, chgtol 0.05 pC | 12988 | -23 to -14 | -194 to +37 | 0.9998 |
+| 12 | chgtol 0.3 pC | 10885 | -56 to -30 | -186 to +124 | 0.9999 |
+| 13 | xtrtol 7, with a bridge on the merge pulse's slow node whose output edge plants breakpoints before the pulse ends | 8828 | -160 to -65 | -713 to +53 | 1.0006 |
+| 14 | the bridge of 13 alone | 12324 | -24 to -17 | -198 to +94 | 0.9998 |
+
+The mean gain ratio is the slope of the clock means against the
+reference's. The deck as committed keeps its mean gain within 5e-5 of the references.
+Every setting that cut the iterations by more than a sixth moved the clock
+means by hundreds of microvolts to several millivolts. The merge pulse ends
+about 4.5 ns after the falling edge at tt, and at xtrtol 7 one step of 1.8 ns
+covered the whole rise of hold, so the output's dip under the pulse came out
+up to 43 mV shallower. The sample at the end of the clock had
+recovered by then. The bridge of attempt 13 restored most of the dip, but
+its breakpoints came one long step late and left the samples 60 to 160 uV
+low. Attempts 5 and 12 keep the gain but double the sample error, and 12 is
+the charge tolerance that drifted the floating gate lines (design notes, "A
+loose charge tolerance drifted the floating gate lines").
+
+Whole records at tt, the stream deck that signoff wrote run alone in ngspice
+(figures from the bench's own report against the same model block runs):
+
+| Run | CPU s | Iterations | error_pct | mean_gain | agreement_pct | mean_agreement_pct | power_mw | hold_margin_ns |
+|---|---|---|---|---|---|---|---|---|
+| deck as committed | 154.8 | 86583 | 0.0596 | 0.96882 | 0.0106 | 0.0123 | 0.95712 | 0.365 |
+| trtol 1, reltol 1e-4, chgtol 0.01 pC (reference) | 365.6 | 223693 | 0.0620 | 0.96882 | 0.0039 | 0.0073 | 0.95668 | 0.360 |
+| xtrtol 7 | 95.6 | 50910 | 0.0585 | 0.97558 | 0.0071 | 0.3699 | 0.95876 | 0.383 |
+| xtrtol 2 | 112.2 | 72219 | 0.0562 | 0.96858 | 0.0141 | 0.0263 | 0.95726 | 0.359 |
+| trim bench settings (xtrtol 14, xmu 0.4, chgtol 0.01 pC) | 82.0 | 47166 | 0.0593 | 0.98386 | 0.0043 | 0.8201 | 0.95790 | 0.379 |
+
+The reference shows which of the deck's settings and the trim bench's
+settings is right. The deck's clock means are right, with the same mean gain
+to 1e-5, and the trim bench's settings raise it by 1.5%. At the sample
+instants it is the other way round: the trim bench's settings come within
+19 uV of the reference on every sample, and the deck's own within 78 uV.
+The deck's agreement_pct of 0.0106% is therefore mostly its own numerical
+error, and the reference gives 0.0039%.
+
+No setting is kept. xtrtol 2 saves 17% of the iterations and keeps the mean
+gain, but it moves agreement_pct by +0.0035% and mean_agreement_pct from
+0.012% to 0.026%. The goal of half the CPU is not met, and the deck and the
+model block runs are unchanged.

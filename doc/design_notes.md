@@ -550,6 +550,17 @@ only the sample instants, where the settings moved the toggle figure from 1.9
 to 2.1 uV at tt and from 1.5 to 2.0 uV at ff_hot, so the toggle deck takes
 them.
 
+Two tighter reference runs at tt show which settings are right (attempts,
+"Stream run CPU time"). At trtol 1 with reltol 1e-4 and 0.01 pC the whole
+record gives a mean gain of 0.96882, the same as the deck's settings to 1e-5,
+where the trim bench's settings give 0.98386. At xtrtol 7 a single step of
+1.8 ns covers the rise of hold at the end of the merge pulse, and the
+output's dip under the pulse comes out up to 43 mV shallower. At the sample
+instants the trim bench's settings are the closer ones, within 19 uV of the
+reference where the deck's own are within 78 uV. The stream's agreement_pct
+of 0.0106% is therefore mostly its own numerical error, and the reference
+gives 0.0039%.
+
 ### A shared drive source left every tap high on a false solution
 A first version drove all 32 tap inputs through their 1 kOhm resistors from
 one behavioural source. Gmin stepping then failed at every DC point, and
