@@ -460,7 +460,15 @@ instants it is the other way round: the trim bench's settings come within
 The deck's agreement_pct of 0.0106% is therefore mostly its own numerical
 error, and the reference gives 0.0039%.
 
+The same reference on the ss_cold deck (343.2 s, 241312 iterations) gives
+a mean gain of 0.96619 against the deck's 0.96662, error_pct 0.0834% against
+0.0792%, agreement_pct 0.0050% against 0.0138%, power 0.80355 mW against
+0.80351 mW and a hold margin of 0.518 ns against 0.519 ns. Its samples lie
+within 111 uV of the deck's and its clock means within 412 uV.
+
 No setting is kept. xtrtol 2 saves 17% of the iterations and keeps the mean
 gain, but it moves agreement_pct by +0.0035% and mean_agreement_pct from
-0.012% to 0.026%. The goal of half the CPU is not met, and the deck and the
+0.012% to 0.026%. Each of the three whole records on another time grid
+moved agreement_pct by 0.0035% or more, because that figure is mostly the
+deck's own numerical error. The goal of half the CPU is not met, and the deck and the
 model block runs are unchanged.

@@ -559,7 +559,8 @@ output's dip under the pulse comes out up to 43 mV shallower. At the sample
 instants the trim bench's settings are the closer ones, within 19 uV of the
 reference where the deck's own are within 78 uV. The stream's agreement_pct
 of 0.0106% is therefore mostly its own numerical error, and the reference
-gives 0.0039%.
+gives 0.0039%. At ss_cold the reference gives a mean gain of 0.96619
+against the deck's 0.96662, and agreement_pct 0.0050% against 0.0138%.
 
 ### A shared drive source left every tap high on a false solution
 A first version drove all 32 tap inputs through their 1 kOhm resistors from
