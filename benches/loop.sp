@@ -143,6 +143,11 @@ xshort_load stail stail 0 load
 cshort_vbp short_vbp vdd 1p
 cshort_vcas short_vcas vdd 1p
 
+* Every operating point here needs gmin stepping, so noopiter goes straight to it, and
+* itl2 20 gives up a failing gmin step sooner. The headroom checks at codes 0 and 15
+* read the operating point of an ac run.
+.options noopiter itl2=20 keepopinfo
+
 .control
 set failed = 0
 op
@@ -240,7 +245,11 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
 end
 alter vreference dc=0.6
 
-* HEADROOM OF THE BIAS AT CODES 0 AND 15
+* HEADROOM OF THE BIAS AND LOOP GAIN AT CODES 0 AND 15
+* The macro and the loop copies take each code together. Copy loop runs as in operation,
+* copy short as during start-up with the filters bypassed.
+set phase_margin_value = 180
+set startup_margin_value = 180
 foreach code 0 15
   if $code = 0
     alter vtrim0 dc=0
@@ -251,76 +260,12 @@ foreach code 0 15
     alter vtrim1 dc=$supply_value
     alter vtrim2 dc=$supply_value
     alter vtrim3 dc=$supply_value
-  end
-  op
-  let swing = (v(outn) - v(outp))/v(vref)
-  let expected = 0.9061*(1 + ($code - 7)/70)
-  if abs(swing - expected) > 0.03
-    echo "error: output $&swing of vref with tap 10 on outp at code $code, expected $&expected"
-    set failed = 1
-  end
-  let source_margin = v(vdd) - v(xdut.xarray.sref) - abs(@m.xdut.xbias.xreps.msky130_fd_pr__pfet_01v8[vdsat])
-  let cascode_margin = v(xdut.xarray.sref) - v(xdut.ref) - abs(@m.xdut.xbias.xrepc.msky130_fd_pr__pfet_01v8[vdsat])
-  let margin_mv = 1000*source_margin
-  echo "code $code margin xarray.xsref $&margin_mv mV"
-  let margin_mv = 1000*cascode_margin
-  echo "code $code margin xarray.xcref $&margin_mv mV"
-  if source_margin < $headroom_value
-    set headroom_value = "$&source_margin"
-    set worst_device = xarray.xsref
-    set worst_case = $code
-  end
-  if cascode_margin < $headroom_value
-    set headroom_value = "$&cascode_margin"
-    set worst_device = xarray.xcref
-    set worst_case = $code
-  end
-  foreach device xbias.xreps xbias.xrepc xbias.xshiftp xbias.xfiltervbp.xfeed xbias.xfiltervbp.xsource xbias.xfiltervcas.xfeed xbias.xfiltervcas.xsource
-    let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
-    let margin_mv = 1000*margin
-    echo "code $code margin $device $&margin_mv mV"
-    if margin < $headroom_value
-      set headroom_value = "$&margin"
-      set worst_device = $device
-      set worst_case = $code
-    end
-  end
-  foreach device xbias.xamp.xb1 xbias.xamp.xb2 xbias.xamp.xtail xbias.xamp.xp1 xbias.xamp.xp2 xbias.xamp.xo2
-    let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let margin_mv = 1000*margin
-    echo "code $code margin $device $&margin_mv mV"
-    if margin < $headroom_value
-      set headroom_value = "$&margin"
-      set worst_device = $device
-      set worst_case = $code
-    end
-  end
-  foreach device xbias.xrepn xbias.xshiftn xbias.xamp.xb3 xbias.xamp.xb4 xbias.xamp.xm1 xbias.xamp.xm2 xbias.xamp.xo1 xbias.xfiltervbp.xdivide xbias.xfiltervcas.xdivide
-    let margin = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
-    let margin_mv = 1000*margin
-    echo "code $code margin $device $&margin_mv mV"
-    if margin < $headroom_value
-      set headroom_value = "$&margin"
-      set worst_device = $device
-      set worst_case = $code
-    end
-  end
-end
-let headroom_mv = 1000*$headroom_value
-echo "least margin at $worst_device, code $worst_case"
-echo "headroom_mv = $&headroom_mv"
-
-* LOOP GAIN AT CODES 0 AND 15
-* copy loop runs as in operation, copy short as during start-up with the filters bypassed.
-set phase_margin_value = 180
-set startup_margin_value = 180
-foreach code 0 15
-  if $code = 15
     alter vloop0 dc=$supply_value
     alter vloop1 dc=$supply_value
     alter vloop2 dc=$supply_value
     alter vloop3 dc=$supply_value
   end
+
   foreach started 1 0
     if $started = 1
       set copy = loop
@@ -332,16 +277,71 @@ foreach code 0 15
       set current_source = ishort
     end
     alter $voltage_source acmag=1
-    alter $current_source acmag=0
     ac dec 10 0.1 100meg
     let voltage_ratio = -{$copy}_ref/{$copy}_chain
     set voltage_plot = $curplot
     alter $voltage_source acmag=0
+    if $started = 1
+      * headroom at the run's operating point
+      setplot previous
+      let swing = (v(outn) - v(outp))/v(vref)
+      let expected = 0.9061*(1 + ($code - 7)/70)
+      if abs(swing - expected) > 0.03
+        echo "error: output $&swing of vref with tap 10 on outp at code $code, expected $&expected"
+        set failed = 1
+      end
+      let source_margin = v(vdd) - v(xdut.xarray.sref) - abs(@m.xdut.xbias.xreps.msky130_fd_pr__pfet_01v8[vdsat])
+      let cascode_margin = v(xdut.xarray.sref) - v(xdut.ref) - abs(@m.xdut.xbias.xrepc.msky130_fd_pr__pfet_01v8[vdsat])
+      let margin_mv = 1000*source_margin
+      echo "code $code margin xarray.xsref $&margin_mv mV"
+      let margin_mv = 1000*cascode_margin
+      echo "code $code margin xarray.xcref $&margin_mv mV"
+      if source_margin < $headroom_value
+        set headroom_value = "$&source_margin"
+        set worst_device = xarray.xsref
+        set worst_case = $code
+      end
+      if cascode_margin < $headroom_value
+        set headroom_value = "$&cascode_margin"
+        set worst_device = xarray.xcref
+        set worst_case = $code
+      end
+      foreach device xbias.xreps xbias.xrepc xbias.xshiftp xbias.xfiltervbp.xfeed xbias.xfiltervbp.xsource xbias.xfiltervcas.xfeed xbias.xfiltervcas.xsource
+        let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
+        let margin_mv = 1000*margin
+        echo "code $code margin $device $&margin_mv mV"
+        if margin < $headroom_value
+          set headroom_value = "$&margin"
+          set worst_device = $device
+          set worst_case = $code
+        end
+      end
+      foreach device xbias.xamp.xb1 xbias.xamp.xb2 xbias.xamp.xtail xbias.xamp.xp1 xbias.xamp.xp2 xbias.xamp.xo2
+        let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+        let margin_mv = 1000*margin
+        echo "code $code margin $device $&margin_mv mV"
+        if margin < $headroom_value
+          set headroom_value = "$&margin"
+          set worst_device = $device
+          set worst_case = $code
+        end
+      end
+      foreach device xbias.xrepn xbias.xshiftn xbias.xamp.xb3 xbias.xamp.xb4 xbias.xamp.xm1 xbias.xamp.xm2 xbias.xamp.xo1 xbias.xfiltervbp.xdivide xbias.xfiltervcas.xdivide
+        let margin = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+        let margin_mv = 1000*margin
+        echo "code $code margin $device $&margin_mv mV"
+        if margin < $headroom_value
+          set headroom_value = "$&margin"
+          set worst_device = $device
+          set worst_case = $code
+        end
+      end
+    end
     alter $current_source acmag=1
     ac dec 10 0.1 100meg
+    alter $current_source acmag=0
     let injected = {$voltage_source}#branch
     let current_ratio = injected/(1 - injected)
-    alter $current_source acmag=0
     let tv = {$voltage_plot}.voltage_ratio
     let gain = (tv*current_ratio - 1)/(tv + current_ratio + 2)
     let gain_db = db(gain)
@@ -376,6 +376,9 @@ foreach code 0 15
     end
   end
 end
+let headroom_mv = 1000*$headroom_value
+echo "least margin at $worst_device, code $worst_case"
+echo "headroom_mv = $&headroom_mv"
 echo "phase_margin_deg = $phase_margin_value"
 echo "startup_phase_margin_deg = $startup_margin_value"
 
