@@ -247,7 +247,9 @@ alter vreference dc=0.6
 
 * HEADROOM OF THE BIAS AND LOOP GAIN AT CODES 0 AND 15
 * The macro and the loop copies take each code together. Copy loop runs as in operation,
-* copy short as during start-up with the filters bypassed.
+* copy short as during start-up with the filters bypassed. Both copies take their
+* injection in the same ac run, and the coupling through vref and the trim pins lowers
+* each phase margin by 0.07 to 0.14 deg against separate runs.
 set phase_margin_value = 180
 set startup_margin_value = 180
 foreach code 0 15
@@ -266,83 +268,90 @@ foreach code 0 15
     alter vloop3 dc=$supply_value
   end
 
+  * voltage injection, both copies
+  alter vinject acmag=1
+  alter vshort acmag=1
+  ac dec 10 0.1 100meg
+  let loop_voltage_ratio = -loop_ref/loop_chain
+  let short_voltage_ratio = -short_ref/short_chain
+  set voltage_plot = $curplot
+  alter vinject acmag=0
+  alter vshort acmag=0
+
+  * headroom at the run's operating point
+  setplot previous
+  let swing = (v(outn) - v(outp))/v(vref)
+  let expected = 0.9061*(1 + ($code - 7)/70)
+  if abs(swing - expected) > 0.03
+    echo "error: output $&swing of vref with tap 10 on outp at code $code, expected $&expected"
+    set failed = 1
+  end
+  let source_margin = v(vdd) - v(xdut.xarray.sref) - abs(@m.xdut.xbias.xreps.msky130_fd_pr__pfet_01v8[vdsat])
+  let cascode_margin = v(xdut.xarray.sref) - v(xdut.ref) - abs(@m.xdut.xbias.xrepc.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin_mv = 1000*source_margin
+  echo "code $code margin xarray.xsref $&margin_mv mV"
+  let margin_mv = 1000*cascode_margin
+  echo "code $code margin xarray.xcref $&margin_mv mV"
+  if source_margin < $headroom_value
+    set headroom_value = "$&source_margin"
+    set worst_device = xarray.xsref
+    set worst_case = $code
+  end
+  if cascode_margin < $headroom_value
+    set headroom_value = "$&cascode_margin"
+    set worst_device = xarray.xcref
+    set worst_case = $code
+  end
+  foreach device xbias.xreps xbias.xrepc xbias.xshiftp xbias.xfiltervbp.xfeed xbias.xfiltervbp.xsource xbias.xfiltervcas.xfeed xbias.xfiltervcas.xsource
+    let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
+    let margin_mv = 1000*margin
+    echo "code $code margin $device $&margin_mv mV"
+    if margin < $headroom_value
+      set headroom_value = "$&margin"
+      set worst_device = $device
+      set worst_case = $code
+    end
+  end
+  foreach device xbias.xamp.xb1 xbias.xamp.xb2 xbias.xamp.xtail xbias.xamp.xp1 xbias.xamp.xp2 xbias.xamp.xo2
+    let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let margin_mv = 1000*margin
+    echo "code $code margin $device $&margin_mv mV"
+    if margin < $headroom_value
+      set headroom_value = "$&margin"
+      set worst_device = $device
+      set worst_case = $code
+    end
+  end
+  foreach device xbias.xrepn xbias.xshiftn xbias.xamp.xb3 xbias.xamp.xb4 xbias.xamp.xm1 xbias.xamp.xm2 xbias.xamp.xo1 xbias.xfiltervbp.xdivide xbias.xfiltervcas.xdivide
+    let margin = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+    let margin_mv = 1000*margin
+    echo "code $code margin $device $&margin_mv mV"
+    if margin < $headroom_value
+      set headroom_value = "$&margin"
+      set worst_device = $device
+      set worst_case = $code
+    end
+  end
+
+  * current injection, both copies
+  alter iinject acmag=1
+  alter ishort acmag=1
+  ac dec 10 0.1 100meg
+  alter iinject acmag=0
+  alter ishort acmag=0
+
+  * loop gain of each copy
   foreach started 1 0
     if $started = 1
       set copy = loop
       set voltage_source = vinject
-      set current_source = iinject
     else
       set copy = short
       set voltage_source = vshort
-      set current_source = ishort
     end
-    alter $voltage_source acmag=1
-    ac dec 10 0.1 100meg
-    let voltage_ratio = -{$copy}_ref/{$copy}_chain
-    set voltage_plot = $curplot
-    alter $voltage_source acmag=0
-    if $started = 1
-      * headroom at the run's operating point
-      setplot previous
-      let swing = (v(outn) - v(outp))/v(vref)
-      let expected = 0.9061*(1 + ($code - 7)/70)
-      if abs(swing - expected) > 0.03
-        echo "error: output $&swing of vref with tap 10 on outp at code $code, expected $&expected"
-        set failed = 1
-      end
-      let source_margin = v(vdd) - v(xdut.xarray.sref) - abs(@m.xdut.xbias.xreps.msky130_fd_pr__pfet_01v8[vdsat])
-      let cascode_margin = v(xdut.xarray.sref) - v(xdut.ref) - abs(@m.xdut.xbias.xrepc.msky130_fd_pr__pfet_01v8[vdsat])
-      let margin_mv = 1000*source_margin
-      echo "code $code margin xarray.xsref $&margin_mv mV"
-      let margin_mv = 1000*cascode_margin
-      echo "code $code margin xarray.xcref $&margin_mv mV"
-      if source_margin < $headroom_value
-        set headroom_value = "$&source_margin"
-        set worst_device = xarray.xsref
-        set worst_case = $code
-      end
-      if cascode_margin < $headroom_value
-        set headroom_value = "$&cascode_margin"
-        set worst_device = xarray.xcref
-        set worst_case = $code
-      end
-      foreach device xbias.xreps xbias.xrepc xbias.xshiftp xbias.xfiltervbp.xfeed xbias.xfiltervbp.xsource xbias.xfiltervcas.xfeed xbias.xfiltervcas.xsource
-        let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
-        let margin_mv = 1000*margin
-        echo "code $code margin $device $&margin_mv mV"
-        if margin < $headroom_value
-          set headroom_value = "$&margin"
-          set worst_device = $device
-          set worst_case = $code
-        end
-      end
-      foreach device xbias.xamp.xb1 xbias.xamp.xb2 xbias.xamp.xtail xbias.xamp.xp1 xbias.xamp.xp2 xbias.xamp.xo2
-        let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-        let margin_mv = 1000*margin
-        echo "code $code margin $device $&margin_mv mV"
-        if margin < $headroom_value
-          set headroom_value = "$&margin"
-          set worst_device = $device
-          set worst_case = $code
-        end
-      end
-      foreach device xbias.xrepn xbias.xshiftn xbias.xamp.xb3 xbias.xamp.xb4 xbias.xamp.xm1 xbias.xamp.xm2 xbias.xamp.xo1 xbias.xfiltervbp.xdivide xbias.xfiltervcas.xdivide
-        let margin = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
-        let margin_mv = 1000*margin
-        echo "code $code margin $device $&margin_mv mV"
-        if margin < $headroom_value
-          set headroom_value = "$&margin"
-          set worst_device = $device
-          set worst_case = $code
-        end
-      end
-    end
-    alter $current_source acmag=1
-    ac dec 10 0.1 100meg
-    alter $current_source acmag=0
     let injected = {$voltage_source}#branch
     let current_ratio = injected/(1 - injected)
-    let tv = {$voltage_plot}.voltage_ratio
+    let tv = {$voltage_plot}.{$copy}_voltage_ratio
     let gain = (tv*current_ratio - 1)/(tv + current_ratio + 2)
     let gain_db = db(gain)
     let phase = 180/pi*cph(gain)
