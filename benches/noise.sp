@@ -96,11 +96,14 @@ cline clk 0 64f
 cnextp outp 0 2p
 cnextn outn 0 2p
 
+* Every operating point here needs gmin stepping, so noopiter goes straight to it, and
+* itl2 20 gives up a failing gmin step sooner.
+.options noopiter itl2=20
+
 .control
 * Vectors made by let belong to one plot, and every analysis opens a new one,
 * so results are carried between analyses in variables.
-op
-let level = v(vdd)
+let level = @vsupply[dc]
 set supply = $&level
 
 * FULL SCALE
@@ -189,9 +192,6 @@ set silent = $&silent
 * MID-SCALE NOISE
 let density_nv = 1e9 * onoise_spectrum
 echo "midscale_1khz_nv_rthz = $&density_nv"
-noise v(outp, outn) vreference lin 1 20 20 1
-let density_nv = 1e9 * onoise_spectrum
-echo "midscale_20hz_nv_rthz = $&density_nv"
 * the integrated totals are the current plot after the analysis
 noise v(outp, outn) vreference dec 50 20 20k
 let total = sqrt(onoise_total^2 + $excess^2 + $silent)
@@ -201,6 +201,9 @@ echo "noise_uv = $&noise_uv"
 echo "below_fs_db = $&below"
 setplot previous
 wrdata midscale_density.txt onoise_spectrum
+* the sweep's first point is 20 Hz
+let density_nv = 1e9 * onoise_spectrum[0]
+echo "midscale_20hz_nv_rthz = $&density_nv"
 
 * FULL-SCALE OPERATING POINT
 foreach index 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
@@ -239,9 +242,6 @@ echo "leakage_shift_pct = $&leakage_shift_pct"
 noise v(outp, outn) vreference lin 1 1k 1k
 let density_nv = 1e9 * onoise_spectrum
 echo "fullscale_1khz_nv_rthz = $&density_nv"
-noise v(outp, outn) vreference lin 1 20 20
-let density_nv = 1e9 * onoise_spectrum
-echo "fullscale_20hz_nv_rthz = $&density_nv"
 noise v(outp, outn) vreference dec 50 20 20k
 let total = sqrt(onoise_total^2 + $excess^2 + $silent)
 let noise_uv = 1e6 * onoise_total
@@ -250,6 +250,8 @@ echo "fullscale_noise_uv = $&noise_uv"
 echo "fullscale_below_fs_db = $&below"
 setplot previous
 wrdata fullscale_density.txt onoise_spectrum
+let density_nv = 1e9 * onoise_spectrum[0]
+echo "fullscale_20hz_nv_rthz = $&density_nv"
 .endc
 
 .end
