@@ -108,8 +108,10 @@ cnextn outn 0 2p
 * moves it by several microvolts. KLU as in the stream bench.
 .options reltol=1e-5
 * The flip-flop and bridges are XSPICE devices, which cut trtol to 1 (design notes,
-* "XSPICE devices cut trtol to 1"). xtrtol puts it back, with the trim bench's settings.
-.options klu chgtol=1e-14 xtrtol=14 xmu=0.4
+* "XSPICE devices cut trtol to 1"). xtrtol sets it. The time step follows trtol times
+* reltol, so at this reltol xtrtol 140 still keeps the sample differences within 0.1 uV
+* of a run at reltol 1e-6 at tt, with half the time points of xtrtol 14.
+.options klu chgtol=1e-14 xtrtol=140 xmu=0.4
 .save v(vdd) v(outp) v(outn) v(d0) v(d31) v(xdut.vlow) v(xdut.vcasc)
 
 .control
