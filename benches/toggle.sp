@@ -109,8 +109,8 @@ cnextn outn 0 2p
 .options reltol=1e-5
 * The flip-flop and bridges are XSPICE devices, which cut trtol to 1 (design notes,
 * "XSPICE devices cut trtol to 1"). xtrtol sets it. The time step follows trtol times
-* reltol, so at this reltol xtrtol 140 still keeps the sample differences within 0.1 uV
-* of a run at reltol 1e-6 at tt, with half the time points of xtrtol 14.
+* reltol, so at this reltol xtrtol 140 still keeps the sample differences within 0.2 uV
+* of a run at reltol 1e-6 (tt and ss_cold), with half the time points of xtrtol 14.
 .options klu chgtol=1e-14 xtrtol=140 xmu=0.4
 .save v(vdd) v(outp) v(outn) v(d0) v(d31) v(xdut.vlow) v(xdut.vcasc)
 
@@ -162,9 +162,10 @@ set vlow_peak = "$&vlow_peak_mv"
 set vcasc_peak = "$&vcasc_peak_mv"
 
 * HELD
-alterparam toggle_ohm = 1e12
-alterparam hold_ohm = 1k
-reset
+foreach index 0 1 2 3 4 5 6 7 8 9 22 23 24 25 26 27 28 29 30 31
+  alter rtoggle$index = 1e12
+  alter rhold$index = 1k
+end
 tran 10n $&stop
 let level = v(outp) - v(outn)
 let level_late = -1
