@@ -249,7 +249,7 @@ alter vreference dc=0.6
 * The macro and the loop copies take each code together. Copy loop runs as in operation,
 * copy short as during start-up with the filters bypassed. Both copies take their
 * injection in the same ac run, and the coupling through vref and the trim pins lowers
-* each phase margin by 0.07 to 0.14 deg against separate runs.
+* each phase margin by 0.07 to 0.17 deg against separate runs.
 set phase_margin_value = 180
 set startup_margin_value = 180
 foreach code 0 15

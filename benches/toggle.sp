@@ -111,7 +111,7 @@ cnextn outn 0 2p
 * "XSPICE devices cut trtol to 1"). xtrtol sets it. The time step follows trtol times
 * reltol, so at this reltol xtrtol 140 still keeps the sample differences within 0.2 uV
 * of a run at reltol 1e-6 (tt and ss_cold), with half the time points of xtrtol 14.
-* The vlow and vcasc peaks, which no row reads, come out up to 2% below that run.
+* The vlow and vcasc peaks, which no row reads, come out about 2% below that run.
 .options klu chgtol=1e-14 xtrtol=140 xmu=0.4
 .save v(vdd) v(outp) v(outn) v(d0) v(d31) v(xdut.vlow) v(xdut.vcasc)
 

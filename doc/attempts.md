@@ -371,3 +371,152 @@ at ff_hot_1v71 and -0.012% at ss_lowrc_cold.
 The run after still misses the budget. The stream (128 clocks at trtol 1,
 because of its XSPICE delay line) and the trim bench (18 draws) are two
 thirds of it, and the model adds its block runs at every corner and draw.
+
+## Loop, toggle and noise deck CPU time (project budget of 180 CPU-minutes for CI)
+
+The README's figures for these three decks are wall times from the sign-off
+run of commit dd35e0b. Single runs on commit bd8ac7d took far less CPU (user
+plus system of the whole `signoff sim signoff/ourson_taps.toml BENCH --corner
+C -j 1`, `/usr/bin/time`), and about 3.5 s of each is signoff's extraction of
+the drawn array before ngspice starts:
+
+| Bench | tt | ss_cold |
+|---|---|---|
+| loop | 60.1 s, 50.9 s | 46.8 s |
+| toggle | 48.2 s, 44.0 s | 42.2 s |
+| noise | 28.7 s, 27.6 s | 32.2 s |
+
+We took `rusage` after every analysis in copies of the decks that signoff
+wrote at tt, run in ngspice alone:
+- loop (40.8 s): twelve operating points, four from `op` and one in each of
+  the eight ac runs. Every one fell back to dynamic gmin stepping and took 433
+  to 906 iterations, 8789 in all. Device loading is about 70% of an operating
+  point, an ac sweep of 91 points takes about 0.6 s and the parse 3.3 s.
+- toggle (36.8 s): the two transients, 2566 and 2433 time points with 9135
+  and 8490 iterations, each after an operating point of about 450 iterations.
+- noise (26.9 s): eleven operating points, five from `op` and one in each of
+  six noise runs, 382 to 679 iterations each.
+
+### Loop
+
+Figures are phase_margin_deg, startup_phase_margin_deg and headroom_mv.
+Iterations and ngspice CPU are at tt.
+
+| Attempt | Change | tt | ss_cold | Iterations | CPU, s |
+|---|---|---|---|---|---|
+| before | deck of bd8ac7d | 73.811, 62.380, 69.717 | 76.587, 63.729, 72.159 | 8789 | 40.8 |
+| 1 | KLU | 73.811, 62.380, 69.717 | | 8719 | 43.0 |
+| 2 | noopiter, itl2 15 | 73.811, 62.380, 69.717 | | 8286 | 45.3 |
+| 3 | both loop copies take their injection in the same ac run | 73.668, 62.291, 69.717 | | 6167 | 30.0 |
+| 4 (kept) | headroom at codes 0 and 15 from the operating point of the first ac run at each code (keepopinfo), noopiter, itl2 20 | 73.811, 62.380, 69.717 | 76.601, 63.729, 72.159 | 4923 | 28.7 |
+| 5 (kept) | as 4 with the injections of 3 | 73.668, 62.291, 69.717 | 76.483, 63.657, 72.159 | 3073 | 17.7 to 20.4 |
+
+Attempts 1 and 2 ran beside each other and moved nothing but the iteration
+count. The first operating point alone (876 iterations as built) showed
+where the iterations go. Plain Newton failed even with itl1 500 (1276
+iterations). Going straight to gmin stepping with itl2 of 10, 15, 17, 20, 25,
+30, 50 and 100 took 1872, 856, 783, 609, 642, 626, 775 and 722 iterations, and
+gminfactor 3, 30 or 100 beside itl2 20 took 709, 717 and 714. Ten fixed gmin
+steps took 1314 to 3001, and source stepping 2667. With itl2 20 the outputs,
+gate lines, vlow and vcasc came within 0.06 uV of the point before.
+
+Attempt 3 lowered every phase margin by 0.09 to 0.14 deg at tt. The two copies
+share vref and the trim pins, each through 1 kOhm, so each copy's injection
+reaches the other. Attempt 4 keeps separate runs and moves nothing at tt, and
+the ss_cold phase margin by 0.014 deg. Attempt 5 adds the shared injection to
+it, and at ff_hot gives 70.696, 60.080 and 64.645 where the deck before gave
+70.866, 60.185 and 64.645. All three corners stay within the 0.3 deg allowed
+for this change. The start-up copy at ff_hot, which no row reads, comes 0.1
+deg nearer to the 60 deg that the start-up work aimed at (see "startup,
+during the op-amp rework" above). If that matters, commit e28161e is attempt
+4 alone.
+
+The tt and ss_cold figures of the before row and of attempts 4 and 5 come
+from `signoff sim signoff/ourson_taps.toml loop --corner C -j 1`. Attempts 1
+to 3, the CPU seconds and the ff_hot figures come from ngspice runs of each
+deck under the header and parent cells that signoff wrote for the corner.
+
+### Toggle
+
+The printed difference_uv resolves about 1 uV (design notes, "The toggle
+figure resolves about 1 uV"), so we compared the two differences behind it,
+toggling minus held at the late and the last sample, measured against a fixed
+offset, in ngspice runs of each deck under the header that signoff wrote for
+the corner. The figure in brackets follows the deck's formula from them.
+
+| Attempt | Options | tt, uV | ss_cold, uV | Time points at tt | CPU at tt, s |
+|---|---|---|---|---|---|
+| reference | reltol 1e-6, xtrtol 14 | 0.051, -0.174 (0.40) | -0.006, 0.269 (0.54) | 11107 | 69.2 |
+| before | reltol 1e-5, xtrtol 14 | 0.220, -0.127 (0.57) | -0.498, -0.136 (0.86) | 4999 | 25.9 to 36.8 |
+| 1 | xtrtol 56 | 0.260, 0.012 (0.51) | 0.251, 0.343 (0.43) | 3146 | 23.8 |
+| 2 (kept) | xtrtol 140 | 0.144, -0.180 (0.50) | -0.177, 0.090 (0.44) | 2450 | 19.1 to 22.8 |
+| 3 | as 2, noopiter and itl2 20 | 0.144, -0.180 (0.50) | | 2450 | 26.5 |
+| 4 (kept) | as 2, the held run by alter in place of alterparam and reset | 0.144, -0.180 (0.50) | -0.177, 0.090 (0.44) | 2450 | 15.6 to 24.1 |
+
+At ff_hot the deck before gave 0.121 and -0.191 uV (0.50) and attempt 2 gave
+0.164 and -0.182 uV (0.53). At reltol 1e-5 the two differences lie up to 0.5
+uV from the reference, whatever xtrtol. xtrtol 140 stayed within 0.18 uV of
+it at tt and ss_cold, nearer than the setting before, and halved the time
+points. Against the deck before, the unrounded figure moved by -0.06 uV at tt
+and +0.02 uV at ff_hot, but by -0.42 uV at ss_cold, beyond the 0.3 uV allowed
+for this change, toward the reference run. The printed figure went from 0.4
+to 0.3 uV at tt and from 0.9 to 1.4 uV at ss_cold, which is the rounding.
+The vlow and vcasc peaks read 1.5 to 3.0 mV (up to 2.1%) below the reference
+run at tt and ss_cold, against 0.35 to 0.53 mV with the options before. No
+row reads them. Attempt 3 saved 154 of the 10848 iterations. Attempt 4 gave the same numbers
+as 2 and saves the parse.
+
+### Noise
+
+The kept deck takes the supply from `@vsupply[dc]` in place of an `op`,
+and the 20 Hz densities from the first point of the in-band sweep in place
+of two noise runs at 20 Hz, with noopiter and itl2 20. Eight analyses remain
+in place of eleven, with 4224 iterations at tt in place of 6547. The explicit
+operating points stay, because after a noise run a resistor's current reads
+from the small-signal solution (0.144 uA for a 125 uA load).
+
+Every printed figure came out the same to the digits that signoff prints,
+at tt, ss_cold and ff_hot, except these:
+
+| Figure | Corner | Before | After |
+|---|---|---|---|
+| leakage_shift_pct | tt | 2.08475e-05 | 1.88273e-05 |
+| leakage_shift_pct | ss_cold | 1.84335e-04 | 1.7869e-04 |
+| leakage_shift_pct | ff_hot | 1.80975e-04 | 1.82266e-04 |
+| fullscale_1khz_nv_rthz | tt | 38.8518 | 38.8515 |
+| fullscale_20hz_nv_rthz | tt | 358.912 | 358.915 |
+
+The leakage figure is gm/ID times a drop of tens of nV between vbp and
+vbp_taps, below the operating point's tolerance, so it moves with the path
+of convergence, by at most 6e-6 % here.
+
+### CPU time after
+
+Whole `signoff sim ... -j 1` commands on the kept decks, in s of CPU (user
+plus system), each beside one other run of ours and the other helpers' runs:
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| loop | 22.5, 26.8 | 30.4, 32.3 | 30.6 |
+| toggle | 19.0 | 23.6 | 31.0, attempt 2 only |
+| noise | 20.8, 21.2 | 18.5, 19.4 | 15.1 |
+
+Pairs of ngspice runs on the decks that signoff wrote, the deck before and
+the kept deck started together, in s of CPU:
+
+| Bench, corner | Before | After | After / before |
+|---|---|---|---|
+| loop, tt | 37.8, 34.5 | 18.4, 17.7 | 0.49, 0.51 |
+| loop, ff_hot | 49.0 | 23.0 | 0.47 |
+| toggle, tt | 25.9 | 15.6 | 0.60 |
+| toggle, ss_cold | 38.2 | 16.4 | 0.43 |
+| toggle, ff_hot | 35.6 | 23.3, attempt 2 only | 0.65 |
+| noise, tt | 16.9, 19.6 | 14.6, 15.1 | 0.86, 0.77 |
+| noise, ff_hot | 14.8 | 11.4 | 0.77 |
+
+The seconds vary by a third with the load on the machine. The iteration
+counts do not: the loop needs 35% of them at tt and 39% at ff_hot, the toggle
+59% at tt, 58% at ss_cold and 59% at ff_hot, and the noise 65% at tt and 47%
+at ff_hot. The loop reaches half, the toggle reaches it only at ss_cold, and
+in the noise the sweeps' own noise solves, which did not change, are a
+larger share.

@@ -550,6 +550,48 @@ only the sample instants, where the settings moved the toggle figure from 1.9
 to 2.1 uV at tt and from 1.5 to 2.0 uV at ff_hot, so the toggle deck takes
 them.
 
+### Operating points were most of the loop and noise decks' time
+Every `op`, ac run and noise run solves its own operating point from the
+start. In the loop and noise decks plain Newton fails on every one, so each
+goes through dynamic gmin stepping, about 400 to 900 iterations, which was
+about three quarters of the loop deck's CPU. Both decks now go straight to gmin stepping
+(noopiter) with itl2 20, which took 609 iterations on the loop deck's first
+point against 876 before. The loop deck reads the headroom at codes 0 and 15
+from the operating point of the first ac run at each code (keepopinfo). The
+noise deck takes the supply from its source and the 20 Hz densities from
+the in-band sweep, whose first point is 20 Hz. After a noise run a resistor's
+current reads from the small-signal solution (0.144 uA for a 125 uA load),
+so the noise deck keeps its own `op` before each code's noise runs.
+
+### Shared injection in the loop deck
+The loop and short copies share vref and the trim pins, each driven through
+1 kOhm. With both copies injected in the same ac run, each copy's signal
+reaches the other through those nodes, and every phase margin read 0.07 to
+0.17 deg lower than with separate runs at tt, ss_cold and ff_hot. The deck
+takes the shared runs, which halve the ac runs. The start-up copy at ff_hot
+reads 60.08 deg, where separate runs give 60.19 deg.
+
+### Toggle deck time step
+Where the truncation error sets the step, the trapezoidal rule's step goes
+as the square root of trtol times reltol. At the deck's reltol of 1e-5 the
+old xtrtol 14 gave steps about ten times shorter than the trim bench's
+settings, and twice the time points of xtrtol 140. Against a run at reltol
+1e-6, xtrtol 140 kept both sample differences within 0.18 uV at tt and
+ss_cold, where xtrtol 14 was up to 0.5 uV off. The vlow and vcasc peaks
+(printed, not limited) read about 2% low at xtrtol 140, because a spike is
+drawn with fewer points.
+
+### The toggle figure resolves about 1 uV
+The deck carries the toggling run's levels to the held run as strings
+(`set toggle_late = "$&level_late"`), which ngspice writes with six
+significant digits, 1 uV at 0.33 V, and `meas` keeps seven. difference_uv
+therefore moves in steps of 0.1 to 1 uV. At ss_cold xtrtol 140 took the
+unrounded figure from 0.86 to 0.44 uV, while the printed one went from 0.9 to
+1.4 uV. Measuring the output against a fixed level (for example 0.6 V times
+272/490) in uV, and carrying the results in vectors of the first run's plot,
+would resolve the figure to well under 0.01 uV. The deck does not do this
+yet, because it moves the printed figure by up to 1 uV.
+
 ### A shared drive source left every tap high on a false solution
 A first version drove all 32 tap inputs through their 1 kOhm resistors from
 one behavioural source. Gmin stepping then failed at every DC point, and
