@@ -498,7 +498,7 @@ plus system), each beside one other run of ours and the other helpers' runs:
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | loop | 22.5, 26.8 | 30.4, 32.3 | 30.6 |
-| toggle | 19.0 | 23.6 | 31.0, attempt 2 only |
+| toggle | 19.0 | 23.6 | 30.3 |
 | noise | 20.8, 21.2 | 18.5, 19.4 | 15.1 |
 
 Pairs of ngspice runs on the decks that signoff wrote, the deck before and
