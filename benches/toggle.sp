@@ -108,8 +108,11 @@ cnextn outn 0 2p
 * moves it by several microvolts. KLU as in the stream bench.
 .options reltol=1e-5
 * The flip-flop and bridges are XSPICE devices, which cut trtol to 1 (design notes,
-* "XSPICE devices cut trtol to 1"). xtrtol puts it back, with the trim bench's settings.
-.options klu chgtol=1e-14 xtrtol=14 xmu=0.4
+* "XSPICE devices cut trtol to 1"). xtrtol sets it. The time step follows trtol times
+* reltol, so at this reltol xtrtol 140 still keeps the sample differences within 0.2 uV
+* of a run at reltol 1e-6 (tt and ss_cold), with half the time points of xtrtol 14.
+* The vlow and vcasc peaks, which no row reads, come out about 2% below that run.
+.options klu chgtol=1e-14 xtrtol=140 xmu=0.4
 .save v(vdd) v(outp) v(outn) v(d0) v(d31) v(xdut.vlow) v(xdut.vcasc)
 
 .control
@@ -160,9 +163,10 @@ set vlow_peak = "$&vlow_peak_mv"
 set vcasc_peak = "$&vcasc_peak_mv"
 
 * HELD
-alterparam toggle_ohm = 1e12
-alterparam hold_ohm = 1k
-reset
+foreach index 0 1 2 3 4 5 6 7 8 9 22 23 24 25 26 27 28 29 30 31
+  alter rtoggle$index = 1e12
+  alter rhold$index = 1k
+end
 tran 10n $&stop
 let level = v(outp) - v(outn)
 let level_late = -1
