@@ -104,6 +104,31 @@ bypass_step at the crossings):
 The other benches have not been run at the crossings on these bias circuits
 or on the tap of commit 78d3527.
 
+### Third run: headroom and rails on the circuits of bd8ac7d
+
+The loop and rails benches ran again at the crossings where they had missed,
+on the circuits of commit bd8ac7d (the tap of commit 78d3527 and the bias of
+commit 3a90c22), with the loop deck of that commit:
+
+    signoff sim crossings/ourson_taps.toml loop --corner ff_hot_1v71,ss_lowrc_hot --samples 0 -j 2
+    signoff sim crossings/ourson_taps.toml loop --corner ss_lowrc_cold --samples 0 -j 1
+    signoff sim crossings/ourson_taps.toml rails --corner ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold --samples 0 -j 1
+
+| Bench | Figure | Limit | ff_hot_1v71 | ss_lowrc_cold | ss_lowrc_hot | ff_highrc_cold |
+|---|---|---|---|---|---|---|
+| loop | phase_margin_deg | at least 60 | 70.2 | 70.4 | 69.6 | |
+| loop | startup_phase_margin_deg | (reported) | 59.6 | 56.6 | 58.8 | |
+| loop | headroom_mv | at least 50 (project) | -14.3 | 37.6 | 11.9 | |
+| rails | phase_margin_deg | at least 60 | | refused | refused | refused |
+
+The worst device is still the switch of tap 10 (xtap10.xswitchp), which now
+works in triode at full scale at ff_hot_1v71, while the unit's cascode
+(xtap10.xcascodep) keeps 70.8 mV and the array's own devices 62.8 mV or more.
+The rails bench refused its loop break because opening the loop moved vlow
+by 2.5 to 6.7 mV (it allows 1 mV). The loop phase at crossover there is
+-101.8 to -109 degrees. Noise, toggle and stream have not been run at the
+crossings on these circuits.
+
 The misses below were written for the first run and are kept as they were
 found. Those still open after the rerun are listed in `signoff/pending`
 with the rerun's figures.
