@@ -433,6 +433,12 @@ means (by 0.1 mV between (1,1,0) and (0,1,1) at ss_cold), because the low and
 high groups sit at different places in the drawn array. That is linear, and
 it is most of the fit's residual.
 
+The stream deck keeps its own settings (trapezoidal, chgtol 0.1 pC), which its
+reference runs support for the samples it is judged on. Its clock-mean gain at
+tt is 0.96882, and the steering record's is 0.96774, so the stream's
+mean_agreement_pct (0.018% at tt) now mostly shows that 0.1% gain difference
+between the two solvers. No row reads the clock-mean gain.
+
 ## Benches
 
 ### Array current at the resistor corners
