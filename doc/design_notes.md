@@ -433,11 +433,13 @@ means (by 0.1 mV between (1,1,0) and (0,1,1) at ss_cold), because the low and
 high groups sit at different places in the drawn array. That is linear, and
 it is most of the fit's residual.
 
-The stream deck keeps its own settings (trapezoidal, chgtol 0.1 pC), which its
-reference runs support for the samples it is judged on. Its clock-mean gain at
-tt is 0.96882, and the steering record's is 0.96774, so the stream's
-mean_agreement_pct (0.018% at tt) now mostly shows that 0.1% gain difference
-between the two solvers. No row reads the clock-mean gain.
+The stream deck keeps its own settings (trapezoidal, chgtol 0.1 pC). Its
+clock-mean gain at tt is 0.96882, which its reference runs with a 50 ps step
+repeat, and the steering record's is 0.96774. The two runs drive the taps
+differently (the delay line against one source a group) as well as being
+solved differently, and we have not traced which gives the 0.1%. The stream's
+mean_agreement_pct (0.018% at tt) mostly shows it. No row reads the
+clock-mean gain.
 
 ## Benches
 
