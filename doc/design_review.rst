@@ -203,10 +203,15 @@ bench, test or row that covers the finding, or says that it is still open.
        transient. Stream and trim run at a charge tolerance of 0.1 pC and
        the toggle deck over 6 clocks. The XSPICE delay line cuts trtol to 1,
        and the trim and toggle decks now set it back (xtrtol 14 with a
-       damped trapezoidal rule), which saved 41 to 47% of a trim run. With
-       the model, the stream's own model runs, the logic, the flow and four
-       planted faults the whole ``.ci/run`` of commit dd35e0b took 316
-       CPU-minutes, so the budget of 180 is open.
+       damped trapezoidal rule), which saved 41 to 47% of a trim run. The
+       loop and noise decks go straight to gmin stepping and reuse their
+       operating points, the toggle deck runs at xtrtol 140, and the trim
+       bench takes its every-tap-low point from the transient's operating
+       point. The model's steering record by Gear's method (R16) costs about
+       850 s of CPU a run with the stock ngspice, and it runs in the model
+       bench, in the stream bench and in the planted model fault. The whole
+       ``.ci/run`` of commit ff8e47e took 308 CPU-minutes, so the budget of
+       180 is open.
      - The README's table of CPU time for every bench, taken from the
        sign-off run that made its figures; the pending list.
    * - R16
@@ -220,11 +225,15 @@ bench, test or row that covers the finding, or says that it is still open.
        sample instants and could not see it.
      - serious
      - The selects take the latch outputs through matched starved-inverter
-       delays, so they rise on the pulse alone. In the sign-off run of
-       commit dd35e0b this gives 89.6 dB at ff_hot and 87.6 dB at tt, but a
-       delayed q inside the pulse, with the switch rails of R17, makes a
-       toggle term of its own at ss_cold (71.8 dB), not yet traced, so the
-       row is open after six recorded attempts.
+       delays, so they rise on the pulse alone. The toggle term that then
+       remained at ss_cold (71.8 dB in the sign-off run of commit dd35e0b)
+       was the solver's: the trapezoidal rule rang on the switch gates as
+       the pulse ended and spanned the output's decay with 4 ns steps. The
+       steering record is now solved by Gear's method at 1e-5 with steps of
+       at most 0.1 ns, which a trapezoidal run at trtol 1 confirms within
+       5 uV. The sign-off run of commit ff8e47e gives 94.0, 91.1 and
+       96.8 dB at tt, ss_cold and ff_hot, and 79.3 to 85.1 dB with the merge
+       pulse tied off (the planted fault).
      - ``model`` bench (``sndr`` row at every corner, its toggle_mean_ppm
        and charges); ``stream`` bench figures mean_agreement_pct and
        mean_agreement_untoggled_pct, which show the same term in the

@@ -57,13 +57,10 @@ pins. The delay line (`rtl/delay_line.sv`) drives them.
 The datasheet (`doc/datasheet.md`) gives every row of the specification
 with its limit, its figure at each corner and where the figure comes from
 (model, schematic or extracted array), from the `signoff run` of commit
-dd35e0b in CI's set-up. That run ends SIGNOFF OPEN for `ourson_taps`, and
-SIGNOFF PASS for the drawn array. Every row is measured. What is open is listed
-in `signoff/pending`:
-- the SNDR row, 87.6 dB at tt, 71.8 dB at ss_cold and 89.6 dB at ff_hot
-  against 88 dB from the behavioural model, after six recorded attempts;
-- the planted fault aimed at the SNDR row, which cannot be caught while the
-  row fails without it;
+ff8e47e in CI's set-up (`.ci/run` on a clean clone with an empty HOME and
+the stock ngspice build). That run ends SIGNOFF PASS for `ourson_taps`
+(23 of 23 rows, 4 of 4 planted faults caught) and for the drawn array.
+`signoff/pending` lists the project's own items that are still open:
 - the headroom and the vlow regulator's margin at some crossings of the
   specification's ranges (`doc/crossings.md`);
 - the CI budget of 180 CPU-minutes.
@@ -71,30 +68,35 @@ in `signoff/pending`:
 ## CPU time
 
 CPU time of every bench in that run. The command benches print their own
-ngspice CPU time (trim, model, stream with its model block runs). For the
-deck benches and the logic and flow benches the figure is the wall time of
-each single-threaded run while eight ran at once, which bounds its CPU time
-from above.
+ngspice CPU time (stream with its model block runs, trim, and the model's
+nominal runs). For the model's mismatch draws, the deck benches and the
+logic and flow benches the figure is the wall time of each single-threaded
+run while up to eight ran at once, which bounds its CPU time from above.
 
 | Bench | Runs | CPU s a run | CPU-minutes | Source |
 |---|---|---|---|---|
-| stream, with its model block runs | 3 | 1542 to 1736 | 82.5 | own CPU figure |
-| trim | 18 | 244 to 292 | 80.0 | own CPU figure |
-| loop | 3 | 530 to 727 | 31.4 | wall time |
-| model | 21 | 23 to 60 a draw, 309 to 430 nominal | 30.1 | own CPU figure |
-| toggle | 3 | 359 to 406 | 18.8 | wall time |
-| noise | 3 | 179 to 390 | 14.2 | wall time |
-| startup | 3 | 158 to 171 | 8.2 | wall time |
-| rails | 3 | 129 to 181 | 8.0 | wall time |
-| flow | 1 | 215 | 3.6 | wall time |
-| logic | 1 | 30 | 0.5 | wall time |
-| planted faults (four) | 10 | | 38.0 | wall time |
+| stream, with its model block runs | 3 | 1891 to 2046 (deck 1032 to 1156, model blocks 855 to 889) | 99.0 | own CPU figure |
+| trim | 18 | 188 to 215 | 60.5 | own CPU figure |
+| model, nominal | 3 | 912 to 942 | 46.1 | own CPU figure |
+| model, mismatch draws | 18 | 15 to 45 | 9.2 | wall time |
+| loop | 3 | 168 to 263 | 10.8 | wall time |
+| toggle | 3 | 136 to 169 | 7.6 | wall time |
+| startup | 3 | 95 to 119 | 5.5 | wall time |
+| noise | 3 | 77 to 123 | 5.2 | wall time |
+| rails | 3 | 76 to 94 | 4.4 | wall time |
+| flow | 1 | 90 | 1.5 | wall time |
+| logic | 1 | 14 | 0.2 | wall time |
+| planted fault merge_pulse_tied_off (model at three corners) | 3 | 804 to 864 | 41.3 | own CPU figure |
+| the other three planted faults | 7 | | about 10 | wall time |
 
-The benches come to 277 CPU-minutes and the faults to about 38.
-
-The whole `.ci/run` took 316 CPU-minutes (user and system time of every
-process, `/usr/bin/time`), 61 minutes on 8 cores. That is over the
+The whole `.ci/run` took 308 CPU-minutes (user and system time of every
+process, `/usr/bin/time`), 69 minutes on 8 cores. That is over the
 project's budget of 180 CPU-minutes for CI, and `signoff/pending` lists it.
+The model's steering run by Gear's method takes about 850 s of CPU with the
+stock ngspice build, and it runs nine times (model bench, stream bench and
+the model fault, at three corners each). CI runs the stock ngspice build.
+The design machines run a faster build by default, and `FARM_NGSPICE=0`
+selects the stock one, which took five to ten times as long on the same decks.
 
 ## Running it
 

@@ -143,6 +143,7 @@ figures with five runs sharing the machine.
 | 6 | as 5 on about 9 fF, pmos starving device at W 0.84 | 88.0 | 77.4 | 93.7 |
 | 6 in the sign-off run | attempt 6 with the bias of commit 3a90c22, sign-off run of commit dd35e0b | 87.6 | 71.8 | 89.6 |
 | 7 | circuit of 6 in the sign-off run, steering record by Gear's method at 1e-5 with steps of at most 0.1 ns | 94.0 | 91.1 | 96.8 |
+| 7 in the sign-off run | sign-off run of commit ff8e47e | 94.0 | 91.1 | 96.8 |
 
 The first row came from the model bench's nominal runs before any change: tt from `make model-long`
 (`signoff sim signoff/ourson_taps.toml model --corner tt --samples 30 -j 2`), ss_cold and ff_hot from
@@ -185,7 +186,8 @@ trtol 1, 1e-5 and 0.1 ns agree within 5 uV on every toggled clock, and the
 model bench now solves the steering record the first way. Attempt 7 is
 `signoff sim signoff/ourson_taps.toml model --corner C --samples 0 -j 1` on
 commit bd8ac7d with that change (block runs of 89 to 97 s of CPU in place of
-36 to 39 s). The row is met at every corner, with the fitted terms of the
+36 to 39 s with the design machines' ngspice build, and 912 to 942 s with the
+stock build in the sign-off run of commit ff8e47e). The row is met at every corner, with the fitted terms of the
 table above. The ss_cold terms of attempts 3, 5 and 6 and of the sign-off
 run of commit dd35e0b came from the same solver error, and the select-stack
 candidate above was never needed. The tt figures of attempts 1 to 6 carry
@@ -438,10 +440,17 @@ at ff_hot_1v71 and -0.012% at ss_lowrc_cold.
 | 3 | the same settings in the toggle deck | | toggle 18.8 in place of 22.7 (wall time) |
 | 4 | solver settings of the stream deck, checked against two tighter reference runs ("Stream run CPU time" below) | | none kept: every setting that saved time moved the clock means |
 | after | sign-off run of commit dd35e0b, which adds the model (21 runs), the stream's own model block runs, the logic and flow benches and two faults | 316 | 277, with 38 more in the four planted faults |
+| 5 | loop, noise and toggle decks ("Loop, toggle and noise deck CPU time" below) and the trim bench's reused operating point ("Trim run CPU time") | | trim 60.5, loop 10.8, toggle 7.6, noise 5.2 |
+| 6 | the model's steering run by Gear's method at 1e-5 with 0.1 ns steps, for the sndr row (sndr, attempt 7) | | the model bench's nominal runs went from 309 to 430 s to 912 to 942 s, and the stream's and the fault's grew alike |
+| after 2 | sign-off run of commit ff8e47e, stock ngspice build | 308 | 250, with about 51 more in the four planted faults |
 
-The run after still misses the budget. The stream (128 clocks at trtol 1,
-because of its XSPICE delay line) and the trim bench (18 draws) are two
-thirds of it, and the model adds its block runs at every corner and draw.
+Both runs after miss the budget. The stream (128 clocks at trtol 1, because
+of its XSPICE delay line, with its model block runs) and the trim bench (18
+draws) are half of the second, and the nine steering runs (model bench,
+stream bench and the model fault at three corners each) are about a
+quarter. The deck figures of the first run were wall times with eight runs
+sharing the machine and overstated their CPU time. The second run's are the
+same kind of figure, 34 CPU-minutes for the five decks.
 
 ## Stream run CPU time (project budget of 180 CPU-minutes for CI)
 

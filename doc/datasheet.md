@@ -90,7 +90,7 @@ moderate.
 
 ## Results
 
-Figures from the sign-off run of commit dd35e0b in CI's set-up: the schematic blocks with
+Figures from the sign-off run of commit ff8e47e in CI's set-up (`.ci/run` on a clean clone, the stock ngspice build): the schematic blocks with
 estimated wiring, the unit array as drawn and extracted (capacitance only,
 each group's parallel units merged), and the behavioural model with its
 parameters from the block runs that its bench makes at each corner and draw.
@@ -103,26 +103,26 @@ where samples are listed. `signoff/pending` lists every row still open.
 | stream: first sample after reset, % of 0.6 V | (reported) | schematic, extracted array | 0.057 | 0.078 | 0.003 |
 | stream: rms residual after gain and offset, % of 0.6 V | (reported) | schematic, extracted array | 0.0055 | 0.0077 | 0.0064 |
 | stream: gain of the samples; of the clock-period means | (reported) | schematic, extracted array | 0.9995; 0.9688 | 0.9994; 0.9666 | 0.9999; 0.9680 |
-| model against the transistors over the stream, rms, % of 0.6 V | at most 0.5 | model and transistors | 0.0106 | 0.0138 | 0.0097 |
-| share of the stream residual that the model explains, samples; clock means, % | (reported) | model and transistors | -0.2; 99.8 | 35.9; 99.1 | -2.1; 99.5 |
-| power over the stream, delay line excluded, mW | at most 1.5 at tt | schematic, extracted array | 0.957 | 0.804 | 1.177 |
+| model against the transistors over the stream, rms, % of 0.6 V | at most 0.5 | model and transistors | 0.0114 | 0.0164 | 0.0103 |
+| share of the stream residual that the model explains, samples; clock means, % | (reported) | model and transistors | -1.5; 99.7 | -2.4; 99.1 | -1.1; 99.6 |
+| power over the stream, delay line excluded, mW | at most 1.5 at tt | schematic, extracted array | 0.957 | 0.804 | 1.178 |
 | full scale after trim, 6 mismatch samples, V | 0.582 to 0.618 | schematic, extracted array | 0.5959 to 0.6034 | 0.5958 to 0.6034 | 0.5961 to 0.6036 |
 | full scale before trim, 6 samples, V | (reported) | schematic, extracted array | 0.5826 to 0.6110 | 0.5826 to 0.6109 | 0.5825 to 0.6112 |
 | trim code chosen at 27 C and 1.8 V, samples 1 to 6 | (reported) | schematic, extracted array | 8 9 6 8 7 6 | 8 9 6 8 7 6 | 8 9 6 8 7 6 |
-| fit of the impulse against the DC tap currents, 6 samples, % of largest tap | at most 0.5 | schematic, extracted array | 0.082 | 0.110 | 0.141 |
-| SNDR, -3 dBFS 1 kHz, 20 Hz to 20 kHz, dB | at least 88 | model | 87.6 | 71.8 | 89.6 |
-| third harmonic in that record, dBc | (reported) | model | -88.1 | -72.0 | -90.4 |
+| fit of the impulse against the DC tap currents, 6 samples, % of largest tap | at most 0.5 | schematic, extracted array | 0.081 | 0.110 | 0.141 |
+| SNDR, -3 dBFS 1 kHz, 20 Hz to 20 kHz, dB | at least 88 | model | 94.0 | 91.1 | 96.8 |
+| third harmonic in that record, dBc | (reported) | model | -96.0 | -92.9 | -101.0 |
 | stopband 1.536 to 6.144 MHz, worst of 6 draws, dB | at least 45 (stretch 50) | model, extracted array | 48.2 | 48.0 | 48.3 |
 | in-band noise at mid-scale, dB below full scale (.noise estimate) | at least 94 (stretch 100) | schematic, extracted array | 103.6 | 103.4 | 104.0 |
 | in-band noise with every tap on outp, dB below full scale | at least 94 (project) | schematic, extracted array | 101.1 | 100.2 | 101.6 |
-| full-scale shift from leakage across the gate-line filter, % | within 0.1 (project) | schematic, extracted array | 2.1e-05 | 0.00018 | 0.00018 |
+| full-scale shift from leakage across the gate-line filter, % | within 0.1 (project) | schematic, extracted array | 1.9e-05 | 0.00018 | 0.00018 |
 | V-to-I loop phase margin, worse of codes 0 and 15, deg | at least 60 | schematic, extracted array | 73.8 | 76.6 | 70.9 |
 | V-to-I loop phase margin with the filters bypassed, deg | (reported) | schematic, extracted array | 62.4 | 63.7 | 60.2 |
 | vlow regulator phase margin, worse of 0 and 8 uA, deg | at least 60 (project) | schematic, extracted array | 73.2 | 77.0 | 69.0 |
 | bias start-up from the supply at 1.71 V, us | at most 2 | schematic, extracted array | 1.29 | 0.91 | 1.56 |
 | step when the filter bypass opens, % of full scale | within 0.1 (project) | schematic, extracted array | 0.007 | 0.007 | 0.008 |
 | headroom, smallest Vds - Vdsat, mV | at least 50 (project) | schematic, extracted array | 69.7 | 72.2 | 64.6 |
-| toggle: 218 units toggling against the code held, uV | at most 10 (project) | schematic, extracted array | 0.4 | 0.9 | 0.2 |
+| toggle: 218 units toggling against the code held, uV | at most 10 (project) | schematic, extracted array | 0.3 | 1.4 | 0.1 |
 | latch hold margin at the kit flip-flop's least clock-to-q, ns | at least 0.1 (project) | schematic, extracted array | 0.37 | 0.52 | 0.26 |
 
 The drawn unit array (`signoff/unit_array.toml`) has its own row, the worst
@@ -165,7 +165,8 @@ to outp and -1 when it steers to outn, and U[n], the units that changed side:
 
 The tap currents and the load come from the DC points, the gains, toggle
 terms and charges from a least-squares fit to a 20-clock steering run of the
-whole circuit, and the densities (white, 1/f and 1/f^2) from .noise at the
+whole circuit (solved by Gear's method at a relative tolerance of 1e-5 with
+steps of at most 0.1 ns), and the densities (white, 1/f and 1/f^2) from .noise at the
 two codes. No term is fitted to the 128-clock stream. The SNDR is read on
 the clock means of 294912 clocks (Hann window, the tone on a bin), because
 the audio band sees the mean. Its parameters at tt in the same run:
@@ -174,13 +175,13 @@ the audio band sees the mean. Its parameters at tt in the same run:
 |---|---|
 | load, Ohm | 2400.18 |
 | full scale from the DC points, V | 0.600122 |
-| gain at the sample instant | 0.999166 |
-| gain of the clock mean | 0.967875 |
-| toggle term at the sample instant, ppm a unit | -0.002 |
-| toggle term in the clock mean, ppm a unit | 0.793 |
+| gain at the sample instant | 0.999151 |
+| gain of the clock mean | 0.967742 |
+| toggle term at the sample instant, ppm a unit | -0.011 |
+| toggle term in the clock mean, ppm a unit | 0.326 |
 | memory pole of the toggle count | 0.00 |
-| charge a unit steered to outp, fC | -6.9398 |
-| charge a unit steered to outn, fC | 6.9414 |
+| charge a unit steered to outp, fC | -6.9558 |
+| charge a unit steered to outn, fC | 6.9567 |
 | units alone: white, nV/sqrt(Hz) | 13.83 |
 | units alone: flicker at 1 Hz, nV/sqrt(Hz) | 756.4 |
 | reference path at full scale: white, nV/sqrt(Hz) | 4.94 |
@@ -188,11 +189,11 @@ the audio band sees the mean. Its parameters at tt in the same run:
 | reference path: 1/f^2 term at 1 Hz, nV/sqrt(Hz) | 4896 |
 | in-band noise at mid-scale and full scale, ngspice, uV | 2.788 and 3.723 |
 | SNDR of the sample-instant values, dB | 98.7 |
-| second harmonic of the clock means, dBc | -104.8 |
+| second harmonic of the clock means, dBc | -109.7 |
 
 `doc/model.md` records a 2^20-clock record and thirty stopband draws at tt
-on commit 535b6bd, before the tap's latch delay went in, and has not been
-rerun since.
+on commit aafa3a9 (`make model-long`): 94.01 dB of SNDR over 1056768 clocks,
+and a worst stopband of 48.13 dB with 3 of 30 draws at the 50 dB stretch.
 
 ## Supply current
 
@@ -210,21 +211,17 @@ current within 1%.
 
 ## Known limits
 
-- The SNDR row is open. The behavioural model gives 87.6 dB at tt,
-  71.8 dB at ss_cold and 89.6 dB at ff_hot on a -3 dBFS 1 kHz tone (limit
-  88 dB). A changing tap's clock-period mean followed the output level
-  (70.6 dB at tt before). The delayed latch output that raised tt and ff_hot
-  leaves a term of its own at ss_cold (design review R16, `doc/attempts.md`).
 - The in-band gain is that of the clock-period mean, because of the merge
   pulse, and it follows the pulse's length over process, supply and
   temperature (0.933 to 0.989 of the DC full scale over the corner
   crossings in their first run). The full-scale row reads DC points and does
   not see it, and trim at 27 C cannot correct it.
 - At the crossings of the ranges with 1.71 V, the switch of the largest taps
-  keeps 7.8 to 38 mV of headroom at full scale against the project's 50 mV,
-  and the vlow regulator's bench refuses its own loop break at three
-  crossings, so no phase margin is printed there (`doc/crossings.md`). The
-  crossings other than start-up were not rerun on the final tap and bias.
+  keeps -14.3 to 37.6 mV of headroom at full scale against the project's
+  50 mV, so at ff_hot_1v71 it works in triode while its cascode keeps 70.8 mV.
+  The vlow regulator's bench refuses its own loop break at three crossings,
+  so no phase margin is printed there (`doc/crossings.md`). Noise, toggle and
+  stream were not rerun at the crossings on the final tap and bias.
 - At start-up the differential output overshoots to about 1.35 V, more
   than twice full scale, near the end of the supply ramp before the loop
   takes over (plot above).
@@ -238,5 +235,5 @@ current within 1%.
   run on commit 9546aab, before the switch drive and the switch rails changed,
   and has not been rerun. The kit draws mismatch in netlist order, so a draw
   of that record is not the draw of the same number today.
-- The whole sign-off run takes 316 CPU-minutes against the
-  project's budget of 180 (README, CPU time).
+- The whole `.ci/run` takes 308 CPU-minutes with the stock ngspice build,
+  against the project's budget of 180 (README, CPU time).
