@@ -104,30 +104,44 @@ bypass_step at the crossings):
 The other benches have not been run at the crossings on these bias circuits
 or on the tap of commit 78d3527.
 
-### Third run: headroom and rails on the circuits of bd8ac7d
+### Every bench on the final circuits
 
-The loop and rails benches ran again at the crossings where they had missed,
-on the circuits of commit bd8ac7d (the tap of commit 78d3527 and the bias of
-commit 3a90c22), with the loop deck of that commit:
+`make crossings JOBS=6` ran again on commit e0bdfe8, whose circuits and
+benches are those of the sign-off run of commit ff8e47e (the tap of commit
+78d3527, the bias of commit 3a90c22, the loop, noise and toggle decks after
+their CPU work, and the model's steering run by Gear's method). It took
+about 20 minutes on the design machines' faster ngspice build.
 
-    signoff sim crossings/ourson_taps.toml loop --corner ff_hot_1v71,ss_lowrc_hot --samples 0 -j 2
-    signoff sim crossings/ourson_taps.toml loop --corner ss_lowrc_cold --samples 0 -j 1
-    signoff sim crossings/ourson_taps.toml rails --corner ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold --samples 0 -j 1
+| Bench | Figure | Limit | ss_cold_1v89 | ff_hot_1v71 | ss_lowrc_cold | ss_lowrc_hot | ff_highrc_cold | ff_highrc_hot |
+|---|---|---|---|---|---|---|---|---|
+| loop | phase_margin_deg | at least 60 | 77.5 | 70.2 | 70.4 | 69.6 | 78.1 | 77.2 |
+| loop | startup_phase_margin_deg | (reported) | 64.8 | 59.6 | 56.6 | 58.8 | 65.6 | 67.3 |
+| loop | headroom_mv | at least 50 (project) | 47.1 | -14.3 | 37.6 | 11.9 | 97.8 | 84.4 |
+| startup | settle_us | at most 2 | 1.74 | 0.60 | 1.73 | 1.47 | 1.64 | 1.42 |
+| startup | bypass_step_pct | -0.1 to 0.1 (project) | +0.005 | +0.007 | -0.012 | -0.007 | +0.003 | +0.009 |
+| noise | below_fs_db | at least 94 | 103.3 | 104.1 | 104.9 | 104.4 | 103.0 | 102.6 |
+| noise | fullscale_below_fs_db | at least 94 (project) | 100.2 | 101.2 | 100.5 | 99.7 | 99.9 | 100.9 |
+| noise | leakage_shift_pct | -0.1 to 0.1 (project) | 0.0032 | 0.00002 | 0.018 | 0.015 | 0.0057 | 0.00001 |
+| toggle | difference_uv | at most 10 (project) | 0.9 | 0.4 | 0.6 | 0.5 | 2.3 | 0.3 |
+| rails | phase_margin_deg | at least 60 | 76.1 | 69.4 | refused | refused | refused | 68.3 |
+| stream | error_pct | at most 1 | 0.054 | 0.045 | 0.061 | 0.099 | 0.032 | 0.036 |
+| stream | agreement_pct | at most 0.5 | 0.024 | 0.012 | 0.038 | 0.024 | 0.009 | 0.009 |
+| stream | mean_gain | (reported) | 0.984 | 0.958 | 0.956 | 0.933 | 0.989 | 0.974 |
+| stream | power_mw | at most 1.5 at tt | 0.904 | 1.043 | 1.042 | 1.041 | 0.895 | 0.909 |
+| stream | hold_margin_ns | at least 0.1 (project) | 0.261 | 0.518 | 0.518 | 0.519 | 0.258 | 0.260 |
 
-| Bench | Figure | Limit | ff_hot_1v71 | ss_lowrc_cold | ss_lowrc_hot | ff_highrc_cold |
-|---|---|---|---|---|---|---|
-| loop | phase_margin_deg | at least 60 | 70.2 | 70.4 | 69.6 | |
-| loop | startup_phase_margin_deg | (reported) | 59.6 | 56.6 | 58.8 | |
-| loop | headroom_mv | at least 50 (project) | -14.3 | 37.6 | 11.9 | |
-| rails | phase_margin_deg | at least 60 | | refused | refused | refused |
+The drawn array's own bench gives a worst tap ratio error of 0.88% at
+ff_highrc_cold against 1.5%.
 
-The worst device is still the switch of tap 10 (xtap10.xswitchp), which now
-works in triode at full scale at ff_hot_1v71, while the unit's cascode
-(xtap10.xcascodep) keeps 70.8 mV and the array's own devices 62.8 mV or more.
-The rails bench refused its loop break because opening the loop moved vlow
-by 2.5 to 6.7 mV (it allows 1 mV). The loop phase at crossover there is
--101.8 to -109 degrees. Noise, toggle and stream have not been run at the
-crossings on these circuits.
+Every row is met at every crossing except two. The headroom misses at the
+three crossings at 1.71 V, where the switch of tap 10 (xtap10.xswitchp)
+works in triode at full scale at ff_hot_1v71 while the unit's cascode keeps
+70.8 mV, and at ss_cold_1v89, where the switch rails' nmos cascode
+(xbias.xswitch.xncascode) has 47.1 mV. The rails bench refuses its loop
+break at three crossings, because opening the loop moved vlow by 2.5 to
+6.7 mV (it allows 1 mV), and the loop phase at crossover there is -101.8
+to -109 degrees. The model's sndr and stopband rows were not run at the
+crossings.
 
 The misses below were written for the first run and are kept as they were
 found. Those still open after the rerun are listed in `signoff/pending`

@@ -214,14 +214,15 @@ current within 1%.
 - The in-band gain is that of the clock-period mean, because of the merge
   pulse, and it follows the pulse's length over process, supply and
   temperature (0.933 to 0.989 of the DC full scale over the corner
-  crossings in their first run). The full-scale row reads DC points and does
+  crossings). The full-scale row reads DC points and does
   not see it, and trim at 27 C cannot correct it.
 - At the crossings of the ranges with 1.71 V, the switch of the largest taps
   keeps -14.3 to 37.6 mV of headroom at full scale against the project's
-  50 mV, so at ff_hot_1v71 it works in triode while its cascode keeps 70.8 mV.
-  The vlow regulator's bench refuses its own loop break at three crossings,
-  so no phase margin is printed there (`doc/crossings.md`). Noise, toggle and
-  stream were not rerun at the crossings on the final tap and bias.
+  50 mV, so at ff_hot_1v71 it works in triode while its cascode keeps 70.8 mV,
+  and at ss_cold_1v89 the switch rails' nmos cascode keeps 47.1 mV. The vlow
+  regulator's bench refuses its own loop break at three crossings, so no
+  phase margin is printed there. Every other row holds at every crossing
+  (`doc/crossings.md`). The model's rows were not run at the crossings.
 - At start-up the differential output overshoots to about 1.35 V, more
   than twice full scale, near the end of the supply ramp before the loop
   takes over (plot above).
