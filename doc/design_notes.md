@@ -413,12 +413,20 @@ the same code at +333 mV:
 | trapezoidal, 1e-4, 0.25 ns | 1 to 5 | -260 | -280 | 70 |
 | Gear, 1e-4, 0.25 ns | 1 | +70 | +44 | 64 |
 | Gear, 1e-5, 0.25 ns | 8 to 15 | +18 | -8 and -3 | 71 |
+| Gear, 1e-4, 0.1 ns | 1 to 18 | +21 | 0 and +1 | 100 |
+| Gear, 3e-5, 0.15 ns | 7 | +35 | +10 and +6 | 105 |
 | Gear, 1e-5, 0.1 ns | 1 | +27 | +4 and -1 | 114 |
 | trapezoidal with trtol 1, 1e-5, 0.1 ns | 0.2 | +23 | -2 | 712 |
 
 The last two rows agree within 5 uV by two different methods, so the
 steering run now uses Gear's method at 1e-5 with steps of at most 0.1 ns. The
-model then fits 0.33, 0.46 and 0.19 ppm at tt, ss_cold and ff_hot. The
+Gear run at 1e-4 and 0.1 ns also moved the clocks after the two steps by 75
+to 120 uV. No setting tried was both cheaper and as close. Gear's method
+at 1e-5 without a step limit had not finished after twice the time of the
+0.1 ns run, and was stopped. The seconds are those of the design machines'
+ngspice build. The stock build that CI runs takes about ten times as long
+(the model bench's block runs took 912 to 942 s in the sign-off run of
+commit ff8e47e, against 89 to 97 s). The model then fits 0.33, 0.46 and 0.19 ppm at tt, ss_cold and ff_hot. The
 trapezoidal records had given 0.79 ppm at tt and 4.97 ppm at ss_cold (-3.1 ppm
 with the step held to 0.25 ns). A scratch run with the
 vlow rail replaced by an ideal source had taken the trapezoidal term away as
