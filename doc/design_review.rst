@@ -186,8 +186,8 @@ bench, test or row that covers the finding, or says that it is still open.
        mirror.
      - ``make mismatch``: thirty fixed-seed draws at tt, each within -8% and
        +9% of 0.6 V before trim, recorded in ``doc/mismatch.md`` from commit
-       9546aab and not rerun since the switch drive changed; the ``fullscale``
-       row's six draws at each corner in every sign-off run.
+       a49d5d3 (-4.08% to +1.83%); the ``fullscale`` row's six draws at each
+       corner in every sign-off run.
    * - R15
      - A trim run took 283 to 327 s of CPU, and with the extracted array,
        the model, the logic and the flow the whole run came to about 280

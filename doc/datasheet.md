@@ -232,9 +232,10 @@ current within 1%.
   0), so the filtered lines' shift at 85 C counts junction leakage alone.
 - Noise is an estimate from .noise at static codes with the latches
   transparent. ngspice has no periodic noise analysis.
-- The thirty-draw record of the untrimmed full scale (`doc/mismatch.md`) was
-  run on commit 9546aab, before the switch drive and the switch rails changed,
-  and has not been rerun. The kit draws mismatch in netlist order, so a draw
-  of that record is not the draw of the same number today.
+- Thirty mismatch draws at tt (`doc/mismatch.md`, `make mismatch` on commit
+  a49d5d3) give an untrimmed full scale of 0.5755 to 0.6110 V (sigma 1.51%),
+  0.5959 to 0.6042 V after trim and a worst fit of 0.095%. The six draws a
+  corner of the sign-off run are the first six seeds, so the tails of the
+  distribution are seen only in that record.
 - The whole `.ci/run` takes 308 CPU-minutes with the stock ngspice build,
   against the project's budget of 180 (README, CPU time).
