@@ -46,7 +46,9 @@ def run_ngspice(folder, name, text, log):
 def model_parameters(folder, header, netlist, vdd, temperature):
     """The model's parameters from its DC points and steering run at this corner.
 
-    The noise terms are left out, because the transient has no noise.
+    The noise terms are left out, because the transient has no noise, and so is
+    the static transfer, whose microvolts lie far below what this comparison
+    resolves; the model bench measures it at every corner.
     """
     log, cpu = blocks.run(folder / "model", blocks.deck(header, netlist, dc=True, steering=True))
     blocks.check_log(log, temperature)

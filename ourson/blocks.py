@@ -32,6 +32,16 @@ MID_TAPS = 16
 SELECT = trim.SELECT
 MID_SELECT = 0.5
 
+# DC TRANSFER
+# Taps move to outp one at a time from every tap low, so code c (0 to 32) has the
+# first c taps of the order high. The order keeps the codes near even steps of the
+# full scale. The sweep is solved far tighter than the DC points, because the bow
+# that it reads is tens of microvolts.
+TRANSFER_CODES = TAPS + 1
+TRANSFER = f"{STAGE}_transfer"
+TRANSFER_RELTOL = 1e-7
+DEFAULT_RELTOL = 1e-3
+
 # NOISE
 NOISE_SWEEP = "dec 4 20 20k"
 NOISE_CODES = ("mid", "full")
@@ -71,6 +81,34 @@ FIGURE = re.compile(r"^model: (\w+) = (\S+)\s*$", re.MULTILINE)
 
 def tap_units():
     return coefficients.load()
+
+
+def transfer_order(units=None):
+    """Taps in the order that they move to outp, each bringing the high units nearest an even share.
+
+    Ties go to the lower tap.
+    """
+    units = tap_units() if units is None else np.asarray(units)
+    left = list(range(units.size))
+    order, high = [], 0
+    for step in range(1, units.size + 1):
+        target = step * units.sum() / units.size
+        best = min(left, key=lambda k: (abs(high + units[k] - target), k))
+        left.remove(best)
+        order.append(best)
+        high += units[best]
+    return order
+
+
+def transfer_bits(order=None):
+    """Bits of every tap at each code of the transfer, codes by taps."""
+    order = transfer_order() if order is None else list(order)
+    if sorted(order) != list(range(TAPS)):
+        raise ValueError("the transfer order must hold every tap once")
+    bits = np.zeros((TRANSFER_CODES, TAPS), dtype=int)
+    for code in range(1, TRANSFER_CODES):
+        bits[code:, order[code - 1]] = 1
+    return bits
 
 
 def pattern_bits(pattern=STEERING):
@@ -119,11 +157,15 @@ def circuit(header, netlist, pattern):
         "* DC LEVELS",
         "* Each tap input has its own source, because a shared one left every tap high",
         "* on a false solution in the trim bench.",
+        "* select sets them while code is below 0, and code picks a transfer code otherwise.",
         "vselect select 0 0",
+        "vcode code 0 -1",
     ]
+    rank = {tap: position for position, tap in enumerate(transfer_order())}
     for k in range(TAPS):
         threshold = 0.25 if k < MID_TAPS else 0.75
-        lines += [f"bfixed{k} fixed{k} 0 v = v(vdd) * (v(select) > {threshold})",
+        lines += [f"bfixed{k} fixed{k} 0 v = v(vdd) * (v(code) > -0.5 ? v(code) > {rank[k] + 0.5} : "
+                  f"v(select) > {threshold})",
                   f"rfixed{k} fixed{k} d{k} {DRIVE_OHM}"]
 
     lines += ["", "* STEERING", "* One source a group, switched in for the transient."]
@@ -167,32 +209,49 @@ def load_record(path):
     return fir.load_samples(path)
 
 
-def dc_control():
+def sweep_records(stage, currents):
+    return [
+        *(f"wrdata {trim.record_name(stage, name)} {vector}" for name, vector in POINT_VECTORS.items()),
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"wrdata {trim.record_name(stage, trim.CURRENTS)} {currents}",
+        "unset wr_vecnames",
+        "unset wr_singlescale",
+    ]
+
+
+def dc_control(transfer=False):
     currents = " ".join(trim.current_names())
     low, high = SELECT
-    return [
+    lines = [
         "* DC POINTS",
         "* A latch flipped at a DC point never converges by plain Newton, so the",
         "* points go straight to gmin stepping.",
         "option noopiter",
         "save " + " ".join(POINT_VECTORS.values()) + " " + currents,
         f"dc vselect {low} {high} {high - low}",
-        *(f"wrdata {trim.record_name(STAGE, name)} {vector}" for name, vector in POINT_VECTORS.items()),
-        "set wr_vecnames",
-        "set wr_singlescale",
-        f"wrdata {trim.record_name(STAGE, trim.CURRENTS)} {currents}",
-        "unset wr_vecnames",
-        "unset wr_singlescale",
+        *sweep_records(STAGE, currents),
+    ]
+    if transfer:
+        lines += [
+            "* DC TRANSFER",
+            f"option reltol = {TRANSFER_RELTOL}",
+            f"dc vcode 0 {TRANSFER_CODES - 1} 1",
+            *sweep_records(TRANSFER, currents),
+            f"option reltol = {DEFAULT_RELTOL}",
+            "alter vcode dc = -1",
+        ]
+    return lines + [
         "* A save list also holds for .noise, which then keeps no onoise_total.",
         "delete all",
     ]
 
 
-def noise_control(first_plot):
-    """Mid-scale and full-scale .noise. Noise plots are numbered from first_plot in pairs."""
+def noise_control():
+    """Mid-scale and full-scale .noise. Each .noise leaves its integrated plot current, with
+    the spectrum in the plot before it; ngspice's plot numbers depend on the earlier analyses."""
     lines = ["* NOISE", "* The sparse solver, because KLU gives no .noise.", "option noopiter"]
-    for index, (code, select) in enumerate(zip(NOISE_CODES, (MID_SELECT, SELECT[1]))):
-        plot = first_plot + 2 * index
+    for code, select in zip(NOISE_CODES, (MID_SELECT, SELECT[1])):
         lines += [
             f"alter vselect dc = {select}",
             "op",
@@ -203,7 +262,7 @@ def noise_control(first_plot):
             f"noise v(outp, outn) vreference {NOISE_SWEEP}",
             "let total = onoise_total",
             f'echo "model: {code}_noise_v = $&total"',
-            f"setplot noise{plot}",
+            "setplot previous",
             "set wr_singlescale",
             f"wrdata {record_name(code + '_noise')} onoise_spectrum",
             "unset wr_singlescale",
@@ -230,12 +289,13 @@ def steering_control(clocks, reltol):
     return lines
 
 
-def deck(header, netlist, dc=True, noise=False, steering=False, pattern=STEERING, reltol=STEERING_RELTOL):
+def deck(header, netlist, dc=True, transfer=False, noise=False, steering=False, pattern=STEERING,
+         reltol=STEERING_RELTOL):
     body = ["", ".control", "set num_threads = 1"]
     if dc:
-        body += [""] + dc_control()
+        body += [""] + dc_control(transfer)
     if noise:
-        body += [""] + noise_control(first_plot=1)
+        body += [""] + noise_control()
     if steering:
         body += [""] + steering_control(len(pattern), reltol)
     body += ['echo "model: finished = 1"', ".endc", ".end"]
@@ -335,6 +395,47 @@ def dc_steps(folder, header, netlist, vdd, temperature):
     result = read_dc(folder, vdd)
     result.cpu_s = cpu
     return result
+
+
+# DC TRANSFER
+
+@dataclasses.dataclass
+class Transfer:
+    bits: np.ndarray           # codes by taps, 1 where the tap steers to outp
+    levels_v: np.ndarray       # differential output at each code
+    off_current_a: np.ndarray  # summed magnitude of the off-side cascode currents at each code
+
+
+def off_currents(bits, currents):
+    """Summed magnitude of the off-side cascode currents at each code.
+
+    The off side of a tap on outp is its outn cascode, and the other way round.
+    ngspice gives a pmos drain current the same sign whichever terminal acts as
+    the drain, so the record cannot tell a forward current from a reverse one,
+    and magnitudes are summed.
+    """
+    bits = np.asarray(bits)
+    if bits.shape != currents["p"].shape or bits.shape != currents["n"].shape:
+        raise ValueError("the current record does not hold every tap at every code")
+    return np.abs(np.where(bits == 1, currents["n"], currents["p"])).sum(axis=1)
+
+
+def read_transfer(folder, vdd):
+    """Levels and off-side currents of the DC transfer, refusing a sweep that is not a biased circuit at code 7."""
+    codes = np.arange(TRANSFER_CODES, dtype=float)
+    for name in (*POINT_VECTORS, trim.CURRENTS):
+        if not (Path(folder) / trim.record_name(TRANSFER, name)).is_file():
+            raise ValueError(f"the transfer record {trim.record_name(TRANSFER, name)} is missing")
+    points = trim.load_points(folder, TRANSFER, codes)
+    trim.check_points(points, vdd, TRANSFER)
+    if (code := trim.point_code(points, vdd, TRANSFER)) != trim.NOMINAL_CODE:
+        raise ValueError(f"the transfer ran at code {code}, not {trim.NOMINAL_CODE}")
+    levels = points["outp"] - points["outn"]
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("the transfer does not rise with every tap moved to outp")
+    bits = transfer_bits()
+    currents = trim.load_currents(Path(folder) / trim.record_name(TRANSFER, trim.CURRENTS), codes)
+    return Transfer(bits, levels, off_currents(bits, currents))
 
 
 # NOISE
@@ -445,17 +546,19 @@ def steering(folder, header, netlist, vdd, temperature, pattern=STEERING, reltol
 @dataclasses.dataclass
 class Nominal:
     dc: DcPoints
+    transfer: Transfer
     noise: dict
     steering: Steering
     cpu_s: float
 
 
 def nominal(folder, header, netlist, vdd, temperature, reltol=STEERING_RELTOL):
-    """DC points, both noise densities and the steering record from a single parse of the circuit."""
-    log, cpu = run(folder, deck(header, netlist, dc=True, noise=True, steering=True, reltol=reltol))
+    """DC points, the transfer, both noise densities and the steering record from a single parse of the circuit."""
+    log, cpu = run(folder, deck(header, netlist, dc=True, transfer=True, noise=True, steering=True, reltol=reltol))
     check_log(log, temperature)
     found = figures(log)
     dc = read_dc(folder, vdd)
     dc.cpu_s = cpu
     check_noise_points(found, dc.low_v, dc.high_v)
-    return Nominal(dc, read_noise(folder, found), read_steering(folder, STEERING, vdd), cpu)
+    return Nominal(dc, read_transfer(folder, vdd), read_noise(folder, found), read_steering(folder, STEERING, vdd),
+                   cpu)

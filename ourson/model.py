@@ -41,14 +41,23 @@ class Parameters:
     common_white_v2_hz: float = 0.0        # reference path noise at full scale, moves every unit together
     common_flicker_v2: float = 0.0
     common_drift_v2_hz: float = 0.0
+    transfer_levels_v: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(0))  # linear level of each code
+    transfer_errors_v: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(0))  # static transfer less it
 
     def __post_init__(self):
         self.tap_currents_a = fir.finite_vector(self.tap_currents_a, "tap currents")
         if np.any(self.tap_currents_a <= 0):
             raise ValueError("every tap current must be positive")
+        self.transfer_levels_v = np.asarray(self.transfer_levels_v, dtype=float)
+        self.transfer_errors_v = np.asarray(self.transfer_errors_v, dtype=float)
+        levels, errors = self.transfer_levels_v, self.transfer_errors_v
+        if levels.ndim != 1 or levels.shape != errors.shape or levels.size == 1:
+            raise ValueError("the transfer needs a level for each error, and two points or none")
+        if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(errors)) and np.all(np.diff(levels) > 0)):
+            raise ValueError("the transfer's levels must be finite and rise, and its errors finite")
         for field in dataclasses.fields(self):
             value = getattr(self, field.name)
-            if field.name != "tap_currents_a" and not np.isfinite(value):
+            if field.name not in ("tap_currents_a", "transfer_levels_v", "transfer_errors_v") and not np.isfinite(value):
                 raise ValueError(f"{field.name} is not finite")
         if self.load_ohm <= 0 or not 0 <= self.toggle_memory < 1:
             raise ValueError("the load must be positive and the memory pole within 0 to 1")
@@ -63,6 +72,12 @@ class Parameters:
     @property
     def full_scale_v(self):
         return self.load_ohm * self.tap_currents_a.sum()
+
+    def static_error(self, linear_v):
+        """The static transfer less the linear level, between the codes of the DC transfer."""
+        if self.transfer_levels_v.size == 0:
+            return np.zeros_like(np.asarray(linear_v, dtype=float))
+        return np.interp(linear_v, self.transfer_levels_v, self.transfer_errors_v)
 
     def figures(self):
         """Every parameter as a printable figure, in the units of its name."""
@@ -86,6 +101,7 @@ class Parameters:
             "common_white_nv_rthz": 1e9 * np.sqrt(self.common_white_v2_hz),
             "common_flicker_nv_at_1hz": 1e9 * np.sqrt(self.common_flicker_v2),
             "common_drift_nv_at_1hz": 1e9 * np.sqrt(self.common_drift_v2_hz),
+            "transfer_error_uv": 1e6 * np.max(np.abs(self.transfer_errors_v), initial=0.0),
         }
         return found
 
@@ -129,9 +145,11 @@ def remembered(toggled, memory):
 
 
 def level(params, held):
-    """DC differential output of the code held at each clock: the load times the steered tap currents."""
+    """DC differential output of the code held at each clock: the load times the steered tap currents,
+    bent by the static transfer."""
     steering = 2.0 * np.asarray(held, dtype=float) - 1.0
-    return params.offset_v + params.load_ohm * steering @ params.tap_currents_a
+    linear = params.offset_v + params.load_ohm * steering @ params.tap_currents_a
+    return linear + params.static_error(linear)
 
 
 def respond(params, level_v, rises, falls):
@@ -222,6 +240,26 @@ def from_dc(dc):
     return Parameters(steps / (2 * dc.load_ohm), dc.load_ohm, offset_v=(dc.low_v + dc.high_v) / 2)
 
 
+def with_transfer(params, bits, levels_v):
+    """Static transfer from the DC levels of a set of codes, against the linear level of each.
+
+    The codes must rise in linear level, as taps moved one at a time to outp do.
+    """
+    linear = level(dataclasses.replace(params, transfer_levels_v=np.zeros(0), transfer_errors_v=np.zeros(0)), bits)
+    levels_v = fir.finite_vector(levels_v, "transfer levels")
+    if levels_v.size != linear.size:
+        raise ValueError(f"{levels_v.size} transfer levels for {linear.size} codes")
+    return dataclasses.replace(params, transfer_levels_v=linear, transfer_errors_v=levels_v - linear)
+
+
+def transfer_hd3_dbc(params, periods=4):
+    """Third harmonic of the test tone through the static transfer alone, with no other error or noise."""
+    static = Parameters(params.tap_currents_a, params.load_ohm, offset_v=params.offset_v,
+                        transfer_levels_v=params.transfer_levels_v, transfer_errors_v=params.transfer_errors_v)
+    _, mean = outputs(static, tone_bits(periods))
+    return harmonic_dbc(mean[LEAD_CLOCKS:], 3)
+
+
 def with_noise(params, mid, full):
     """Mid-scale density as the units' own noise, full-scale minus mid-scale (in power) as the common part.
 
@@ -289,6 +327,7 @@ def fit_steering(params, bits, samples_v, means_v, skip):
     return fitted, score
 
 
-def from_blocks(dc, noise_densities, steering, skip):
-    params = with_noise(from_dc(dc), noise_densities["mid"], noise_densities["full"])
+def from_blocks(dc, transfer, noise_densities, steering, skip):
+    params = with_transfer(from_dc(dc), transfer.bits, transfer.levels_v)
+    params = with_noise(params, noise_densities["mid"], noise_densities["full"])
     return fit_steering(params, steering.bits, steering.samples_v, steering.means_v, skip)

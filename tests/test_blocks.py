@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ourson import blocks
+from ourson import blocks, trim
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -144,3 +144,90 @@ def test_pwl_moves_only_on_changes():
     assert text.count("vdd") == 5
     first = float(text.split()[2])
     assert first == pytest.approx(1.5 * blocks.PERIOD_S + 2e-9, rel=1e-6)
+
+
+# DC TRANSFER
+
+def test_transfer_order_moves_every_tap_once_near_even_steps():
+    order = blocks.transfer_order()
+    assert sorted(order) == list(range(32))
+    high = np.cumsum(blocks.tap_units()[order])
+    assert high[-1] == 490
+    assert np.max(np.abs(high - 490 / 32 * np.arange(1, 33))) < 12
+    assert blocks.transfer_order([1, 3, 2]) == [2, 0, 1]
+
+
+def test_transfer_bits_add_one_tap_a_code():
+    bits = blocks.transfer_bits()
+    assert bits.shape == (33, 32)
+    assert not bits[0].any() and bits[-1].all()
+    assert np.all(np.diff(bits.sum(axis=1)) == 1)
+    with pytest.raises(ValueError):
+        blocks.transfer_bits([0] * 32)
+
+
+def off_record(bits, off_na):
+    """Currents with 0.5 uA a unit on the on side and the given off-side currents on the off side."""
+    units = blocks.tap_units()
+    on = 0.5e-6 * units
+    currents = {"p": np.where(bits == 1, on, 0.0), "n": np.where(bits == 1, 0.0, on)}
+    for code, value in enumerate(off_na):
+        side = np.where(bits[code] == 1, "n", "p")
+        tap = 5
+        currents[side[tap]][code, tap] = 1e-9 * value
+    return currents
+
+
+@pytest.mark.parametrize("off_na", [[0, 70, -3], [0, -3, 70]])
+def test_off_current_sums_magnitudes_of_the_off_side(off_na):
+    bits = blocks.transfer_bits()[:3]
+    found = blocks.off_currents(bits, off_record(bits, off_na))
+    assert np.allclose(1e9 * found, np.abs(off_na))
+    assert 1e9 * found.max() == pytest.approx(70)
+
+
+def write_transfer(folder, levels, trim_high=(1, 1, 1, 0), vdd=1.8, codes=33):
+    codes = np.arange(codes, dtype=float)
+    vectors = {"outp": 0.3 + levels / 2, "outn": 0.3 - levels / 2, "vdd": np.full(codes.size, vdd),
+               "clk": np.zeros(codes.size)}
+    vectors |= {f"trim{bit}": np.full(codes.size, vdd * trim_high[bit]) for bit in range(4)}
+    for name, values in vectors.items():
+        np.savetxt(folder / trim.record_name(blocks.TRANSFER, name), np.column_stack([codes, values]))
+    bits = blocks.transfer_bits()[: codes.size]
+    currents = off_record(bits, np.zeros(codes.size))
+    names = trim.current_names()
+    table = [[codes[c]] + [currents[side][c, k] for k in range(32) for side in trim.SIDES] for c in range(codes.size)]
+    with open(folder / trim.record_name(blocks.TRANSFER, trim.CURRENTS), "w") as out:
+        out.write(" ".join(["code"] + names) + "\n")
+        np.savetxt(out, np.array(table))
+
+
+def test_transfer_record_gives_levels(tmp_path):
+    levels = np.linspace(-0.6, 0.6, 33)
+    write_transfer(tmp_path, levels)
+    found = blocks.read_transfer(tmp_path, 1.8)
+    assert np.allclose(found.levels_v, levels)
+    assert found.bits.shape == (33, 32)
+    assert np.all(found.off_current_a == 0)
+
+
+def test_bad_transfer_records_are_refused(tmp_path):
+    levels = np.linspace(-0.6, 0.6, 33)
+    with pytest.raises(ValueError):
+        blocks.read_transfer(tmp_path, 1.8)
+    falling = levels.copy()
+    falling[20] = falling[19] - 1e-3
+    write_transfer(tmp_path, falling)
+    with pytest.raises(ValueError):
+        blocks.read_transfer(tmp_path, 1.8)
+    write_transfer(tmp_path, levels, trim_high=(0, 0, 0, 1))
+    with pytest.raises(ValueError):
+        blocks.read_transfer(tmp_path, 1.8)
+    write_transfer(tmp_path, levels[:20], codes=20)
+    with pytest.raises(ValueError):
+        blocks.read_transfer(tmp_path, 1.8)
+    write_transfer(tmp_path, levels)
+    path = tmp_path / trim.record_name(blocks.TRANSFER, "outp")
+    path.write_text(path.read_text().replace("e-01", "e-0x", 1))
+    with pytest.raises(ValueError):
+        blocks.read_transfer(tmp_path, 1.8)

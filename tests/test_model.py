@@ -217,7 +217,10 @@ def test_parameters_refuse_nonsense():
 
 def test_every_parameter_is_printed():
     found = model.ideal().figures()
-    assert len(found) == 32 + len(dataclasses.fields(model.Parameters)) - 1 + 1
+    # The tap vector gives one figure a tap, the full scale is added, and the two
+    # transfer vectors give one figure, the largest error.
+    assert len(found) == 32 + len(dataclasses.fields(model.Parameters)) - 3 + 2
+    assert found["transfer_error_uv"] == 0
     assert found["tap10_ua"] == pytest.approx(1e6 * 0.6 / 2.4e3 * 23 / 490)
 
 
@@ -232,3 +235,62 @@ def test_steering_fit_keeps_no_memory_for_noise_alone():
     assert fitted.toggle_memory == 0
     assert 15e-6 < residual < 45e-6
     assert abs(fitted.toggle_mean) * 218 * 0.333 < 100e-6
+
+
+# STATIC TRANSFER
+
+def cubic_transfer(params, bow_per_v2, codes=33):
+    """A transfer bent by bow * (y^3 - FS^2 y), which is zero at both full-scale points."""
+    full = params.full_scale_v
+    levels = np.linspace(-full, full, codes)
+    return dataclasses.replace(params, transfer_levels_v=levels,
+                               transfer_errors_v=bow_per_v2 * (levels ** 3 - full ** 2 * levels))
+
+
+def test_transfer_third_harmonic_known_answer():
+    # y + a y^3 with y = A sin gives a third harmonic of a A^3 / 4 against A: -86.9 dBc for
+    # a = 1e-3 / V^2 and A = 0.6 V at -3 dBFS.
+    amplitude = 0.6 * 10 ** (-3 / 20)
+    expected = 20 * np.log10(1e-3 * amplitude ** 2 / 4)
+    assert model.transfer_hd3_dbc(cubic_transfer(model.ideal(), 1e-3)) == pytest.approx(expected, abs=0.5)
+    assert model.transfer_hd3_dbc(cubic_transfer(model.ideal(), 2e-3)) == pytest.approx(expected + 6.02, abs=0.5)
+
+
+def test_straight_transfer_has_no_third_harmonic():
+    # What is left is the modulator's own, near -128 dBc.
+    assert model.transfer_hd3_dbc(cubic_transfer(model.ideal(), 0.0)) < -120
+
+
+def test_level_follows_the_transfer():
+    params = cubic_transfer(model.ideal(), 1e-3)
+    bits = np.zeros((1, 32), dtype=int)
+    bits[0, :16] = 1
+    straight = model.level(model.ideal(), bits)
+    # The balanced code lies at 0 V, where the bow is zero; a code of +0.3 V is bent by -81 uV.
+    assert model.level(params, bits) == pytest.approx(straight, abs=1e-12)
+    assert params.static_error(0.3) == pytest.approx(1e-3 * (0.027 - 0.36 * 0.3), rel=0.01)
+    assert params.static_error(-0.3) == pytest.approx(-1e-3 * (0.027 - 0.36 * 0.3), rel=0.01)
+
+
+def test_transfer_from_levels_is_measured_against_the_linear_level():
+    params = model.ideal()
+    bits = blocks.transfer_bits()
+    linear = model.level(params, bits)
+    bent = linear + 50e-6 * np.sin(np.pi * np.arange(bits.shape[0]) / (bits.shape[0] - 1))
+    fitted = model.with_transfer(params, bits, bent)
+    assert np.allclose(fitted.transfer_levels_v, linear)
+    assert fitted.transfer_errors_v.max() == pytest.approx(50e-6, rel=0.01)
+    assert fitted.transfer_errors_v[0] == pytest.approx(0, abs=1e-12)
+    assert np.allclose(model.level(fitted, bits), bent, atol=1e-12)
+    with pytest.raises(ValueError):
+        model.with_transfer(params, bits, bent[:-1])
+
+
+def test_transfer_that_does_not_rise_is_refused():
+    params = cubic_transfer(model.ideal(), 1e-3)
+    with pytest.raises(ValueError):
+        dataclasses.replace(params, transfer_levels_v=params.transfer_levels_v[::-1])
+    with pytest.raises(ValueError):
+        dataclasses.replace(params, transfer_errors_v=params.transfer_errors_v[:-1])
+    with pytest.raises(ValueError):
+        dataclasses.replace(params, transfer_errors_v=np.full(params.transfer_levels_v.size, np.nan))
