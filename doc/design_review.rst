@@ -250,6 +250,13 @@ bench, test or row that covers the finding, or says that it is still open.
        feed-forward is halved.
      - ``startup`` bench at every corner (``startup`` and ``bypass_step``
        rows) and at all six crossings (``doc/crossings.md``).
+   * - R18
+     - Off cascodes conducted from the outputs into the mid-node clamps at
+       intermediate codes: 71.9 nA, third harmonic -84.4 dBc at ff_hot.
+     - serious
+     - Each off cascode's gate goes to vdd.
+     - ``model`` bench's DC transfer (rows ``off_current``,
+       ``transfer_hd3``); ``sndr`` row.
 
 Not reached by the reviewers: the op-amp's phase margin with the gate line as
 its load, the vcas bias, latch metastability at reset release, the extraction

@@ -41,19 +41,20 @@ xnref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=6 nf=1 ad=2.61 as=2.61 p
 xncascode cascref nbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=6 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=2 mult=2
 
 * VCASC FOLLOWER
-* The cascode gates take a kick from their sources on every clock, and the 282 kOhm replica
-* node cannot absorb it, so an nmos follower drives vcasc. Its gate sits one diode above
-* cascref. The diode's unit is one of the eight that used to feed target, and it reaches
+* At the start of every merge pulse each tap's off cascode gate falls from vdd to vcasc,
+* about 1.3 pC in all (a 0.2 V kick at tt), and the 282 kOhm replica node cannot absorb
+* it, so an nmos follower drives vcasc and its sink takes the charge back out well before
+* the sample instant. The follower's gate sits one diode above cascref. The diode's unit is one of the eight that used to feed target, and it reaches
 * the same two sinks through cascref, so the current in xrtarget is unchanged and the
 * cascode replica carries the second unit.
 xsgate sgate vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; array unit, feeds the level shift and then cascref
 xcgate cgate vcas sgate vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 mult=1  ; array unit cascode
 xshift cgate cgate cascref vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 mult=1  ; gm/ID 20 at L 1, table nfet_01v8, replica of one follower finger
-xfollow vdd cgate vcasc vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=34 mult=34  ; 34 copies of xshift for 40 units, the extra density offsets the lower threshold at its high drain voltage
+xfollow vdd cgate vcasc vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=170 mult=170  ; 170 copies of xshift for 200 units, the extra density offsets the lower threshold at its high drain voltage
 xsfollow sfollow vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; array unit, reference of the follower sink
 xcfollow nfollow vcas sfollow vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 mult=1  ; array unit cascode
 xndiode nfollow nfollow vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1 mult=1  ; gm/ID 21 at L 1, table nfet_01v8, its own line keeps the sink's gate off nbias
-xnfollow vcasc nfollow vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=40 mult=40  ; 40 units, 0.4 mS, settles vcasc within about 12 ns, low Vdsat at 0.1 V
+xnfollow vcasc nfollow vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=200 mult=200  ; 200 units, about 100 uA, some six times the gates' mean charge current, low Vdsat at 0.1 V
 
 * VLOW REGULATOR
 * Every tap drops one switch gate into vlow on every clock, about 0.5 pC in all, and vlow
@@ -76,7 +77,7 @@ xstartp start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.
 xstartn start nlevel vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4  ; 4 units beat the pull-up at every corner, on nlevel because it rises first
 xpulllow vlow start vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1 mult=1  ; overpowers the pull-up while vbp is held low
 xpullcasc cascref start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  ; turns the follower down
-xpullvcasc vcasc start vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 mult=1  ; overpowers the follower at the diode voltage of cgate
+xpullvcasc vcasc start vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1 mult=1  ; overpowers the follower at the diode voltage of cgate
 xpullreplica replica start vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 mult=1  ; the level branch gives up to about 70 uA until start falls
 
 * REFERENCE FILTER
@@ -93,5 +94,5 @@ xcapquiet vdd quiet vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9
 * charge of each clock from moving it.
 xcaplow vdd vlow vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4  ; about 3.4 pF, inverted, 0.15 V step per clock, sets the 25 MHz crossover
 xcapgate vss cgate vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2  ; about 1.7 pF, four times the follower's gate
-xcapcasc vdd vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2  ; about 1.7 pF beside the cascode gates
+xcapcasc vdd vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6  ; about 5 pF, holds the falling gates' kick near 0.2 V
 .ends switch_bias

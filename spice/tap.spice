@@ -67,8 +67,18 @@ xplockn lockn gatep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 a
 * four is tied to tail to keep the lvt thresholds low enough for the stack at ss_cold.
 xswitchp midp gatep tail tail sky130_fd_pr__pfet_01v8_lvt w=0.46 l=0.5 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 m={units} mult={units}  ; gm/ID 10 at L 0.5, table pfet_01v8_lvt, short for a small gate charge
 xswitchn midn gaten tail tail sky130_fd_pr__pfet_01v8_lvt w=0.46 l=0.5 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 m={units} mult={units}  ; gm/ID 10 at L 0.5, table pfet_01v8_lvt, short for a small gate charge
-xcascodep outp vcasc midp tail sky130_fd_pr__pfet_01v8_lvt w=0.85 l=1 nf=1 ad=0.25 as=0.25 pd=2.28 ps=2.28 m={units} mult={units}  ; gm/ID 10 at L 1, table pfet_01v8_lvt, low Vdsat for the 0.62 V output
-xcascoden outn vcasc midn tail sky130_fd_pr__pfet_01v8_lvt w=0.85 l=1 nf=1 ad=0.25 as=0.25 pd=2.28 ps=2.28 m={units} mult={units}  ; gm/ID 10 at L 1, table pfet_01v8_lvt, low Vdsat for the 0.62 V output
+xcascodep outp cgatep midp tail sky130_fd_pr__pfet_01v8_lvt w=0.85 l=1 nf=1 ad=0.25 as=0.25 pd=2.28 ps=2.28 m={units} mult={units}  ; gm/ID 10 at L 1, table pfet_01v8_lvt, low Vdsat for the 0.62 V output
+xcascoden outn cgaten midn tail sky130_fd_pr__pfet_01v8_lvt w=0.85 l=1 nf=1 ad=0.25 as=0.25 pd=2.28 ps=2.28 m={units} mult={units}  ; gm/ID 10 at L 1, table pfet_01v8_lvt, low Vdsat for the 0.62 V output
+
+* CASCODE GATES
+* A cascode gate sits on vcasc while its select is high and on vdd otherwise, above the
+* output, the mid node and the tail, so the off cascode conducts in neither direction.
+* Its gate charge comes from vdd and not from the tail, which would take it from the
+* unit current. One device per unit keeps the gate's time constant the same in every tap.
+xpassp cgatep selp vcasc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={units} mult={units}  ; minimum per unit
+xtiep cgatep selp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={units} mult={units}  ; minimum per unit
+xpassn cgaten seln vcasc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={units} mult={units}  ; as xpassp
+xtien cgaten seln vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={units} mult={units}  ; as xtiep
 
 * MID EQUALIZER
 * A short pulse leaves the two mid nodes apart when it ends, and by how much depends on
@@ -78,10 +88,9 @@ xcascoden outn vcasc midn tail sky130_fd_pr__pfet_01v8_lvt w=0.85 l=1 nf=1 ad=0.
 xequal midp hold midn tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={units} mult={units}  ; minimum per unit
 
 * MID CLAMPS
-* The mid node of the side that is off floats after each merge pulse, and its cascode
-* bled that charge into the off output for the rest of the clock, so the held output
-* stood 0.11% short of its DC level at the sample instant. Each clamp pulls its mid node
-* down to about the cascode's gate while its select is low.
+* An off cascode is off at its gate, so the mid node of the side that is off would hold
+* whatever the merge pulse left in it. Each clamp holds that node at a floor about a
+* threshold above vss while its select is low, so every pulse starts from the same level.
 xclampp vss selp midp tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum, about 60 fC a clock
 xclampn vss seln midn tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; minimum
 .ends tap

@@ -12,8 +12,9 @@ is 0.6 V differential, set by a resistor ratio and a unit count ratio:
 
 Every tap keeps both switches on for 4 ns after each falling clock edge (the
 merge pulse, from one generator in the clock buffer), so each tap drops the
-same charge into the switch rail on every clock whatever its data, and the
-mid node of the side that is off is clamped. The tap units and the switch
+same charge into the switch rail on every clock whatever its data. The
+cascode of the side that is off has its gate at vdd, so it conducts in
+neither direction, and its mid node rests on a clamp. The tap units and the switch
 rail's reference take their bias through pseudo-resistor filters with corners
 below 1 Hz, shorted while the bias starts.
 

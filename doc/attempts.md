@@ -194,6 +194,50 @@ candidate above was never needed. The tt figures of attempts 1 to 6 carry
 the same error, so they rank the circuits only roughly. With the merge pulse
 tied off (the planted model fault) the same bench gives 81.9 dB at tt.
 
+## off_current and transfer_hd3 (project rows, at most 1 nA and -100 dBc)
+
+| Attempt | Change | off current, nA, tt, ss_cold, ff_hot | transfer HD3, dBc | toggle, uV | clock mean over DC, tt |
+|---|---|---|---|---|---|
+| before | circuit of commit 7bbcc2e: off cascode's gate on vcasc, its mid node clamped | 14.36, 0.81, 71.86 | -99.3, -147.1, -84.4 | 0.3, 1.4, 0.1 | 0.968 |
+| 1 | each cascode gate switched by its side's select, to vcasc through an nmos and to its tail through an lvt pmos | below 1e-7 | -128.0, -127.8, -129.0 | , 22.8, | |
+| 2 | as 1, vcasc follower with a sink of 200 units in place of 40, and 5 pF in place of 1.7 pF | | | 2.2, 2.4, | 0.912 |
+| 3 | as 2, the gate pulled up to vdd through a pmos in place of the tail | below 1e-13 | -128.2, -128.0, -128.4 | 2.2, 1.6, 1.9 | 0.988 |
+
+The before row and attempt 3's off current and HD3 came from the DC transfer
+of the model bench (33 codes, taps moved to outp one at a time), run alone
+with the DC points in a scratch bench at each corner, and at ff_hot from
+`signoff sim signoff/ourson_taps.toml model --corner ff_hot --samples 0`
+itself. On the circuit of commit 7bbcc2e that run gives 82.9 dB of sndr at
+ff_hot, where the model without the transfer had given 96.8 dB; the bow
+against the line through the full-scale codes reaches 154.9 uV. Attempt 1's
+figures are those of the same scratch bench on the cells of attempt 2, whose
+DC circuit is the same; the before row's
+toggle figures are those of the sign-off run of commit ff8e47e. The toggle
+figures of attempts 1 to 3 came from `signoff sim ... toggle` on the
+committed deck and on a scratch copy of it that also writes the internal
+nodes; the last column is the clock-period mean over the DC level of the held
+run (272 units on outp) in that copy.
+
+Attempt 1 met both rows at every corner, but every off gate fell from the
+tail to vcasc at each merge pulse and the follower could sink only 20 uA,
+so vcasc rose by 0.39 V and was still 7 mV high at the sample instant at
+ss_cold. Attempt 2 holds vcasc, but its gates charged from the tails and the
+in-band gain fell by 5.6%. Attempt 3 is kept (design notes, "Off cascodes
+conducted into the mid-node clamp", "Cascode gates on the tail took their
+charge from the units" and "vcasc could not sink the cascode gates'
+charge"). `signoff sim signoff/ourson_taps.toml model --corner C --samples 0` on attempt
+3 gives 90.9, 90.0 and 90.4 dB of sndr at tt, ss_cold and ff_hot (94.0, 91.1
+and 96.8 dB in the sign-off run of commit ff8e47e, whose model could not see
+the bow). The third harmonic of the record, -91.9, -91.1 and -91.3 dBc, now
+comes from the toggle term in the clock mean, -0.50, -0.55 and -0.54 ppm a
+unit against 0.33, 0.46 and 0.19 before. The term changed sign with the
+switched cascode gates; which charge carries it was not isolated. The row
+holds with 2.0 to 2.9 dB to spare. The model's gain of the clock mean is
+0.988, 0.992 and 0.985 (0.968 at tt before). `signoff sim
+signoff/ourson_taps.toml stream --corner tt --samples 0` on attempt 3 gives
+1.111 mW of supply power (0.957 mW before, limit 1.5 mW): the follower's
+sink takes 80 uA more, and the cascode gates charge from vdd.
+
 ## Trim run CPU time (project budget of 180 CPU-minutes for CI)
 
 The trim bench took 106.5 of the 255 CPU-minutes of the sign-off run of

@@ -32,6 +32,10 @@ generator, 32 taps and the two loads.
   meanwhile, so the output returns part way toward zero at the start of every
   clock, and the in-band gain is that of the clock-period mean, about 3% below
   the DC full scale.
+- Each cascode's gate sits on vcasc while its side's select is high and on
+  vdd otherwise, above the output, the mid node and the well, so the cascode
+  of the side that is off conducts in neither direction at any code. A clamp
+  holds that side's mid node at a floor about a threshold above vss.
 - The tap units and the switch rails take their bias through pseudo-resistor
   filters with corners below 1 Hz, which keep the loop's own noise off the
   units. A bypass shorts the filters while the bias starts, and a timer
@@ -155,16 +159,20 @@ The delay line's own benches give:
 ## Behavioural model
 
 The model (`ourson/model.py`) gives two values for each clock n from the DC
-level y[n] = offset + R * sum_k I_k s_k[n], with s_k = +1 when tap k steers
-to outp and -1 when it steers to outn, and U[n], the units that changed side:
+level y[n] = x[n] + e(x[n]), where x[n] = offset + R * sum_k I_k s_k[n], with
+s_k = +1 when tap k steers to outp and -1 when it steers to outn, and e is the
+static transfer's departure from that line, interpolated between the 33 codes
+of a DC transfer; and from U[n], the units that changed side:
 
 - sample[n] = sample_gain * y[n] + sample_offset + toggle_sample * y[n] * U[n]
 - mean[n] = mean_gain * y[n] + mean_offset + toggle_mean * y[n] * U[n] + R * (rise_charge * rises[n] + fall_charge * falls[n]) / T
 - noise: the mid-scale density on every clock, plus the full-scale density
   less the mid-scale one, scaled by y[n] over full scale
 
-The tap currents and the load come from the DC points, the gains, toggle
-terms and charges from a least-squares fit to a 20-clock steering run of the
+The tap currents and the load come from the DC points, e from the DC
+transfer (taps moved to outp one at a time at a relative tolerance of 1e-7,
+at each code also the summed current of the off-side cascodes), the gains,
+toggle terms and charges from a least-squares fit to a 20-clock steering run of the
 whole circuit (solved by Gear's method at a relative tolerance of 1e-5 with
 steps of at most 0.1 ns), and the densities (white, 1/f and 1/f^2) from .noise at the
 two codes. No term is fitted to the 128-clock stream. The SNDR is read on

@@ -345,6 +345,46 @@ side's select, now pulls the mid node of the off side down to about vcasc. The
 held output at the sample instant is 0.06% short of DC, and the clock-period
 mean rose from 0.973 to 0.982 of DC on the same deck.
 
+### Off cascodes conducted into the mid-node clamp
+The mid-node clamp held the off side's mid node about a threshold above vss,
+below vcasc, so an off cascode with its gate on vcasc had the output as its
+higher terminal and conducted from the output into the clamp. The current was
+zero at both full-scale codes, where the DC points are read, and grew with the
+output level and with the units on the other side. The model bench's DC
+transfer (33 codes, taps moved to outp one at a time) found up to 71.9 nA in
+all at ff_hot, a bow of 154.9 uV against the line through the two full-scale
+codes, a third harmonic of -84.4 dBc through the transfer alone and 82.9 dB
+of SNDR in the model (`signoff sim ... model --corner ff_hot --samples 0` on
+commit 7bbcc2e's circuit with the transfer in the model). Each cascode gate
+now has its own pass device to vcasc and pull-up to vdd, both driven by its
+side's select, so the off cascode's gate sits above its output, its mid node
+and its well. The clamp stays as a floor for the mid node. The off-side
+current is below 1e-13 nA and the transfer's third harmonic -128.0 to
+-128.4 dBc at the three corners, the level of the test tone's own harmonics.
+
+### Cascode gates on the tail took their charge from the units
+The review's plan took the off cascode's gate to its tail. The gate then
+charged from the tail after every merge pulse, and the clock-period mean fell
+to 0.912 of the DC level at tt and ss_cold (0.968 and 0.965 before, toggle
+deck with saved nodes, 272 units on outp), a loss of about 2.3 fC a unit in
+each clock against the 41 fC that a unit gives. Tied to vdd, the gate charges from
+the supply, and the gate-to-well capacitance of the gate that rises after the
+pulse pushes charge through the tail into the side that is on, which offsets
+part of the merge pulse's loss: the clock mean is 0.988 of the DC level at
+tt and 0.992 at ss_cold. Between 1.71 and 1.8 V at tt it moves by 2.0%/V,
+against 4.4%/V with the gate on the tail and 8.3%/V before.
+
+### vcasc could not sink the cascode gates' charge
+With the cascode gates switched, every tap's off gate falls from its high
+level to vcasc at the start of each merge pulse, about 1.3 pC in all. The
+vcasc follower could push but sank only its 20 uA bias, so vcasc rose by
+0.39 V at each pulse and was still 7 mV high at the sample instant at
+ss_cold, and the toggle bench printed 22.8 uV there (the held run drifted by
+16 uV over its last clock). The follower's sink is now 200 units (about
+100 uA) with the follower scaled to keep its density, and vcasc has 5 pF of
+decoupling. The kick is about 0.2 V, vcasc is back within 0.4 mV by the
+sample instant, and the toggle bench prints 1.6 to 2.2 uV.
+
 ### A changing bit started its merge early
 The clock mean's toggle term of the model (see "The clock mean follows the
 output level times the toggle count") came from the select race. A scratch
