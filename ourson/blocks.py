@@ -370,16 +370,21 @@ class DcPoints:
     cpu_s: float = 0.0
 
 
+def load_sweep(folder, vdd, stage, values, what):
+    """Levels and tap cascode currents of one DC sweep, refusing a sweep that cannot be a biased circuit at code 7."""
+    for name in (*POINT_VECTORS, trim.CURRENTS):
+        if not (Path(folder) / trim.record_name(stage, name)).is_file():
+            raise ValueError(f"the {what} record {trim.record_name(stage, name)} is missing")
+    points = trim.load_points(folder, stage, values)
+    trim.check_points(points, vdd, stage)
+    if (code := trim.point_code(points, vdd, stage)) != trim.NOMINAL_CODE:
+        raise ValueError(f"the {what} ran at code {code}, not {trim.NOMINAL_CODE}")
+    return points, trim.load_currents(Path(folder) / trim.record_name(stage, trim.CURRENTS), values)
+
+
 def read_dc(folder, vdd):
     """Tap steps from the two DC points, refusing points that cannot be a biased circuit at code 7."""
-    for name in (*POINT_VECTORS, trim.CURRENTS):
-        if not (Path(folder) / trim.record_name(STAGE, name)).is_file():
-            raise ValueError(f"the DC record {trim.record_name(STAGE, name)} is missing")
-    points = trim.load_points(folder, STAGE, SELECT)
-    trim.check_points(points, vdd, STAGE)
-    if (code := trim.point_code(points, vdd, STAGE)) != trim.NOMINAL_CODE:
-        raise ValueError(f"DC points ran at code {code}, not {trim.NOMINAL_CODE}")
-    currents = trim.load_currents(Path(folder) / trim.record_name(STAGE, trim.CURRENTS), SELECT)
+    points, currents = load_sweep(folder, vdd, STAGE, SELECT, "DC points")
     steps = trim.current_steps(points["outp"], points["outn"], currents)
     moved = trim.moved_currents(currents)
     loads = [(points["outp"][1] - points["outp"][0]) / moved["p"].sum(),
@@ -422,19 +427,11 @@ def off_currents(bits, currents):
 
 def read_transfer(folder, vdd):
     """Levels and off-side currents of the DC transfer, refusing a sweep that is not a biased circuit at code 7."""
-    codes = np.arange(TRANSFER_CODES, dtype=float)
-    for name in (*POINT_VECTORS, trim.CURRENTS):
-        if not (Path(folder) / trim.record_name(TRANSFER, name)).is_file():
-            raise ValueError(f"the transfer record {trim.record_name(TRANSFER, name)} is missing")
-    points = trim.load_points(folder, TRANSFER, codes)
-    trim.check_points(points, vdd, TRANSFER)
-    if (code := trim.point_code(points, vdd, TRANSFER)) != trim.NOMINAL_CODE:
-        raise ValueError(f"the transfer ran at code {code}, not {trim.NOMINAL_CODE}")
+    points, currents = load_sweep(folder, vdd, TRANSFER, np.arange(TRANSFER_CODES, dtype=float), "transfer")
     levels = points["outp"] - points["outn"]
     if np.any(np.diff(levels) <= 0):
         raise ValueError("the transfer does not rise with every tap moved to outp")
     bits = transfer_bits()
-    currents = trim.load_currents(Path(folder) / trim.record_name(TRANSFER, trim.CURRENTS), codes)
     return Transfer(bits, levels, off_currents(bits, currents))
 
 
