@@ -210,7 +210,7 @@ bench, test or row that covers the finding, or says that it is still open.
        point. The model's steering record by Gear's method (R16) costs about
        850 s of CPU a run with the stock ngspice, and it runs in the model
        bench, in the stream bench and in the planted model fault. The whole
-       ``.ci/run`` of commit ff8e47e took 308 CPU-minutes, so the budget of
+       ``.ci/run`` of commit 06f924a took 365 CPU-minutes, so the budget of
        180 is open.
      - The README's table of CPU time for every bench, taken from the
        sign-off run that made its figures; the pending list.

@@ -58,10 +58,14 @@ pins. The delay line (`rtl/delay_line.sv`) drives them.
 The datasheet (`doc/datasheet.md`) gives every row of the specification
 with its limit, its figure at each corner and where the figure comes from
 (model, schematic or extracted array), from the `signoff run` of commit
-ff8e47e in CI's set-up (`.ci/run` on a clean clone with an empty HOME and
-the stock ngspice build). That run ends SIGNOFF PASS for `ourson_taps`
-(23 of 23 rows, 4 of 4 planted faults caught) and for the drawn array.
-`signoff/pending` lists the project's own items that are still open:
+06f924a in CI's set-up (`.ci/run` on a clean clone with an empty HOME and
+the stock ngspice build). In that run all 25 rows of `ourson_taps` were met
+and three of its four planted faults were caught; the fourth, the merge
+pulse tied off, failed the sndr row at ss_cold (79.2 dB) but did not finish
+at tt and ff_hot within signoff's 60 minutes, so the run ended SIGNOFF FAIL
+and did not reach the drawn array's configuration. `signoff/pending` lists
+the project's own items that are still open:
+- that planted fault's run time;
 - the headroom and the vlow regulator's margin at some crossings of the
   specification's ranges (`doc/crossings.md`);
 - the CI budget of 180 CPU-minutes.
@@ -70,40 +74,40 @@ the stock ngspice build). That run ends SIGNOFF PASS for `ourson_taps`
 
 CPU time of every bench in that run. The command benches print their own
 ngspice CPU time (stream with its model block runs, trim, and the model's
-nominal runs). For the model's mismatch draws, the deck benches and the
-logic and flow benches the figure is the wall time of each single-threaded
-run while up to eight ran at once, which bounds its CPU time from above.
+nominal runs and mismatch draws). For the deck benches and the logic and
+flow benches the figure is the wall time of each single-threaded run while
+up to eight ran at once, which bounds its CPU time from above.
 
 | Bench | Runs | CPU s a run | CPU-minutes | Source |
 |---|---|---|---|---|
-| stream, with its model block runs | 3 | 1891 to 2046 (deck 1032 to 1156, model blocks 855 to 889) | 99.0 | own CPU figure |
-| trim | 18 | 188 to 215 | 60.5 | own CPU figure |
-| model, nominal | 3 | 912 to 942 | 46.1 | own CPU figure |
-| model, mismatch draws | 18 | 15 to 45 | 9.2 | wall time |
-| loop | 3 | 168 to 263 | 10.8 | wall time |
-| toggle | 3 | 136 to 169 | 7.6 | wall time |
-| startup | 3 | 95 to 119 | 5.5 | wall time |
-| noise | 3 | 77 to 123 | 5.2 | wall time |
-| rails | 3 | 76 to 94 | 4.4 | wall time |
-| flow | 1 | 90 | 1.5 | wall time |
-| logic | 1 | 14 | 0.2 | wall time |
-| planted fault merge_pulse_tied_off (model at three corners) | 3 | 804 to 864 | 41.3 | own CPU figure |
-| the other three planted faults | 7 | | about 10 | wall time |
+| stream, with its model block runs | 3 | 2227 to 2437 (deck 1329 to 1428, model blocks 897 to 1009) | 116.4 | own CPU figure |
+| model, nominal, with the DC transfer | 3 | 1344 to 1694 | 77.5 | own CPU figure |
+| model, mismatch draws | 18 | 20 to 59 | 12.1 | own CPU figure |
+| trim | 18 | 218 to 286 | 74.3 | own CPU figure |
+| loop | 3 | 232 to 329 | 14.0 | wall time |
+| toggle | 3 | 166 to 207 | 9.3 | wall time |
+| startup | 3 | 127 to 193 | 7.8 | wall time |
+| noise | 3 | 98 to 168 | 6.9 | wall time |
+| rails | 3 | 99 to 111 | 5.2 | wall time |
+| flow | 1 | 155 | 2.6 | wall time |
+| logic | 1 | 22 | 0.4 | wall time |
+| planted fault merge_pulse_tied_off (model at three corners) | 3 | 1521 at ss_cold; tt and ff_hot stopped after about 35 minutes each | not finished | own CPU figure and wall time |
+| the other three planted faults | 7 | | not separated | |
 
-The whole `.ci/run` took 308 CPU-minutes (user and system time of every
-process, `/usr/bin/time`), 69 minutes on 8 cores. That is over the
-project's budget of 180 CPU-minutes for CI, and `signoff/pending` lists it.
-The model's steering run by Gear's method takes about 850 s of CPU with the
-stock ngspice build, and it runs nine times (model bench, stream bench and
-the model fault, at three corners each). CI runs the stock ngspice build.
-The design machines run a faster build by default, and `FARM_NGSPICE=0`
-selects the stock one, which took five to ten times as long on the same decks.
+The whole `.ci/run` took 365 CPU-minutes (user and system time of every
+process, `/usr/bin/time`), 108 minutes on 8 cores, and stopped at the
+planted fault above. That is over the project's budget of 180 CPU-minutes
+for CI, and `signoff/pending` lists it. The model's steering run by Gear's
+method takes 850 to 1300 s of CPU with the stock ngspice build, and it runs
+nine times (model bench, stream bench and the model fault, at three corners
+each). The nominal model runs took 1344 to 1694 s against 912 to 942 s in
+the run of commit ff8e47e, most of the difference being the DC transfer.
 
 ## Running it
 
 The project needs ngspice 45 with Verilator (for d_cosim), the SKY130 kit
 under `$PDK_ROOT`, Python 3.11 with `venv`, and `signoff`, the sign-off command
-installed on the design machines. Only a `signoff run` whose last line is
+installed. Only a `signoff run` whose last line is
 SIGNOFF PASS is signed off. Until every row of the specification is built and
 met it ends SIGNOFF OPEN, and `signoff/pending` lists what is open.
 

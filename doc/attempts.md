@@ -487,6 +487,7 @@ at ff_hot_1v71 and -0.012% at ss_lowrc_cold.
 | 5 | loop, noise and toggle decks ("Loop, toggle and noise deck CPU time" below) and the trim bench's reused operating point ("Trim run CPU time") | | trim 60.5, loop 10.8, toggle 7.6, noise 5.2 |
 | 6 | the model's steering run by Gear's method at 1e-5 with 0.1 ns steps, for the sndr row (sndr, attempt 7) | | the model bench's nominal runs went from 309 to 430 s to 912 to 942 s, and the stream's and the fault's grew alike |
 | after 2 | sign-off run of commit ff8e47e, stock ngspice build | 308 | 250, with about 51 more in the four planted faults |
+| after 3 | sign-off run of commit 06f924a, which adds the model bench's DC transfer and switches the cascode gates | 365 | 327, and the model fault did not finish at tt and ff_hot within signoff's 60 minutes |
 
 Both runs after miss the budget. The stream (128 clocks at trtol 1, because
 of its XSPICE delay line, with its model block runs) and the trim bench (18

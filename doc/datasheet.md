@@ -30,7 +30,7 @@ generator, 32 taps and the two loads.
   (the merge pulse), so each tap drops the same charge into the switch rail on
   every clock whatever its data. Its current splits between the outputs
   meanwhile, so the output returns part way toward zero at the start of every
-  clock, and the in-band gain is that of the clock-period mean, about 3% below
+  clock, and the in-band gain is that of the clock-period mean, about 1% below
   the DC full scale.
 - Each cascode's gate sits on vcasc while its side's select is high and on
   vdd otherwise, above the output, the mid node and the well, so the cascode
@@ -94,7 +94,7 @@ moderate.
 
 ## Results
 
-Figures from the sign-off run of commit ff8e47e in CI's set-up (`.ci/run` on a clean clone, the stock ngspice build): the schematic blocks with
+Figures from the sign-off run of commit 06f924a in CI's set-up (`.ci/run` on a clean clone, the stock ngspice build): the schematic blocks with
 estimated wiring, the unit array as drawn and extracted (capacitance only,
 each group's parallel units merged), and the behavioural model with its
 parameters from the block runs that its bench makes at each corner and draw.
@@ -103,30 +103,32 @@ where samples are listed. `signoff/pending` lists every row still open.
 
 | Row | Limit | From | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| stream: worst sample against the ideal FIR, % of 0.6 V | at most 1 | schematic, extracted array | 0.060 | 0.079 | 0.029 |
-| stream: first sample after reset, % of 0.6 V | (reported) | schematic, extracted array | 0.057 | 0.078 | 0.003 |
-| stream: rms residual after gain and offset, % of 0.6 V | (reported) | schematic, extracted array | 0.0055 | 0.0077 | 0.0064 |
-| stream: gain of the samples; of the clock-period means | (reported) | schematic, extracted array | 0.9995; 0.9688 | 0.9994; 0.9666 | 0.9999; 0.9680 |
-| model against the transistors over the stream, rms, % of 0.6 V | at most 0.5 | model and transistors | 0.0114 | 0.0164 | 0.0103 |
-| share of the stream residual that the model explains, samples; clock means, % | (reported) | model and transistors | -1.5; 99.7 | -2.4; 99.1 | -1.1; 99.6 |
-| power over the stream, delay line excluded, mW | at most 1.5 at tt | schematic, extracted array | 0.957 | 0.804 | 1.178 |
-| full scale after trim, 6 mismatch samples, V | 0.582 to 0.618 | schematic, extracted array | 0.5959 to 0.6034 | 0.5958 to 0.6034 | 0.5961 to 0.6036 |
-| full scale before trim, 6 samples, V | (reported) | schematic, extracted array | 0.5826 to 0.6110 | 0.5826 to 0.6109 | 0.5825 to 0.6112 |
-| trim code chosen at 27 C and 1.8 V, samples 1 to 6 | (reported) | schematic, extracted array | 8 9 6 8 7 6 | 8 9 6 8 7 6 | 8 9 6 8 7 6 |
-| fit of the impulse against the DC tap currents, 6 samples, % of largest tap | at most 0.5 | schematic, extracted array | 0.081 | 0.110 | 0.141 |
-| SNDR, -3 dBFS 1 kHz, 20 Hz to 20 kHz, dB | at least 88 | model | 94.0 | 91.1 | 96.8 |
-| third harmonic in that record, dBc | (reported) | model | -96.0 | -92.9 | -101.0 |
+| stream: worst sample against the ideal FIR, % of 0.6 V | at most 1 | schematic, extracted array | 0.043 | 0.064 | 0.059 |
+| stream: first sample after reset, % of 0.6 V | (reported) | schematic, extracted array | 0.043 | 0.064 | 0.015 |
+| stream: rms residual after gain and offset, % of 0.6 V | (reported) | schematic, extracted array | 0.0118 | 0.0220 | 0.0147 |
+| stream: gain of the samples; of the clock-period means | (reported) | schematic, extracted array | 0.9999; 0.9894 | 0.9999; 0.9929 | 1.0005; 0.9867 |
+| model against the transistors over the stream, rms, % of 0.6 V | at most 0.5 | model and transistors | 0.0236 | 0.0410 | 0.0284 |
+| share of the stream residual that the model explains, samples; clock means, % | (reported) | model and transistors | -0.5; 99.7 | -1.0; 99.2 | -0.3; 99.3 |
+| power over the stream, delay line excluded, mW | at most 1.5 at tt | schematic, extracted array | 1.111 | 0.929 | 1.363 |
+| full scale after trim, 6 mismatch samples, V | 0.582 to 0.618 | schematic, extracted array | 0.5959 to 0.6034 | 0.5954 to 0.6038 | 0.5965 to 0.6035 |
+| full scale before trim, 6 samples, V | (reported) | schematic, extracted array | 0.5787 to 0.6045 | 0.5788 to 0.6044 | 0.5783 to 0.6045 |
+| trim code chosen at 27 C and 1.8 V, samples 1 to 6 | (reported) | schematic, extracted array | 10 6 7 7 7 7 | 10 6 7 7 7 7 | 10 6 7 7 7 7 |
+| fit of the impulse against the DC tap currents, 6 samples, % of largest tap | at most 0.5 | schematic, extracted array | 0.135 | 0.179 | 0.165 |
+| SNDR, -3 dBFS 1 kHz, 20 Hz to 20 kHz, dB | at least 88 | model | 90.9 | 90.0 | 90.4 |
+| third harmonic in that record, dBc | (reported) | model | -91.9 | -91.1 | -91.3 |
+| third harmonic of that tone through the DC transfer of 33 codes alone, dBc | at most -100 (project) | schematic, extracted array, into the model | -128.2 | -128.0 | -128.4 |
+| largest summed current of the off-side cascodes over those codes, nA | at most 1 (project) | schematic, extracted array | 3.2e-19 | 3.7e-26 | 1.1e-14 |
 | stopband 1.536 to 6.144 MHz, worst of 6 draws, dB | at least 45 (stretch 50) | model, extracted array | 48.2 | 48.0 | 48.3 |
 | in-band noise at mid-scale, dB below full scale (.noise estimate) | at least 94 (stretch 100) | schematic, extracted array | 103.6 | 103.4 | 104.0 |
 | in-band noise with every tap on outp, dB below full scale | at least 94 (project) | schematic, extracted array | 101.1 | 100.2 | 101.6 |
-| full-scale shift from leakage across the gate-line filter, % | within 0.1 (project) | schematic, extracted array | 1.9e-05 | 0.00018 | 0.00018 |
+| full-scale shift from leakage across the gate-line filter, % | within 0.1 (project) | schematic, extracted array | 2.3e-05 | 0.00018 | 0.00018 |
 | V-to-I loop phase margin, worse of codes 0 and 15, deg | at least 60 | schematic, extracted array | 73.8 | 76.6 | 70.9 |
 | V-to-I loop phase margin with the filters bypassed, deg | (reported) | schematic, extracted array | 62.4 | 63.7 | 60.2 |
-| vlow regulator phase margin, worse of 0 and 8 uA, deg | at least 60 (project) | schematic, extracted array | 73.2 | 77.0 | 69.0 |
-| bias start-up from the supply at 1.71 V, us | at most 2 | schematic, extracted array | 1.29 | 0.91 | 1.56 |
+| vlow regulator phase margin, worse of 0 and 8 uA, deg | at least 60 (project) | schematic, extracted array | 72.8 | 76.6 | 68.5 |
+| bias start-up from the supply at 1.71 V, us | at most 2 | schematic, extracted array | 1.35 | 0.92 | 1.55 |
 | step when the filter bypass opens, % of full scale | within 0.1 (project) | schematic, extracted array | 0.007 | 0.007 | 0.008 |
 | headroom, smallest Vds - Vdsat, mV | at least 50 (project) | schematic, extracted array | 69.7 | 72.2 | 64.6 |
-| toggle: 218 units toggling against the code held, uV | at most 10 (project) | schematic, extracted array | 0.3 | 1.4 | 0.1 |
+| toggle: 218 units toggling against the code held, uV | at most 10 (project) | schematic, extracted array | 2.3 | 1.5 | 1.9 |
 | latch hold margin at the kit flip-flop's least clock-to-q, ns | at least 0.1 (project) | schematic, extracted array | 0.37 | 0.52 | 0.26 |
 
 The drawn unit array (`signoff/unit_array.toml`) has its own row, the worst
@@ -183,21 +185,22 @@ the audio band sees the mean. Its parameters at tt in the same run:
 |---|---|
 | load, Ohm | 2400.18 |
 | full scale from the DC points, V | 0.600122 |
-| gain at the sample instant | 0.999151 |
-| gain of the clock mean | 0.967742 |
-| toggle term at the sample instant, ppm a unit | -0.011 |
-| toggle term in the clock mean, ppm a unit | 0.326 |
+| largest departure of the DC transfer from its line, uV | 0.10 |
+| gain at the sample instant | 0.999299 |
+| gain of the clock mean | 0.988293 |
+| toggle term at the sample instant, ppm a unit | -0.009 |
+| toggle term in the clock mean, ppm a unit | -0.504 |
 | memory pole of the toggle count | 0.00 |
-| charge a unit steered to outp, fC | -6.9558 |
-| charge a unit steered to outn, fC | 6.9567 |
+| charge a unit steered to outp, fC | -7.0185 |
+| charge a unit steered to outn, fC | 7.0177 |
 | units alone: white, nV/sqrt(Hz) | 13.83 |
 | units alone: flicker at 1 Hz, nV/sqrt(Hz) | 756.4 |
 | reference path at full scale: white, nV/sqrt(Hz) | 4.94 |
-| reference path: flicker at 1 Hz, nV/sqrt(Hz) | 798.3 |
+| reference path: flicker at 1 Hz, nV/sqrt(Hz) | 798.5 |
 | reference path: 1/f^2 term at 1 Hz, nV/sqrt(Hz) | 4896 |
 | in-band noise at mid-scale and full scale, ngspice, uV | 2.788 and 3.723 |
 | SNDR of the sample-instant values, dB | 98.7 |
-| second harmonic of the clock means, dBc | -109.7 |
+| second harmonic of the clock means, dBc | -112.6 |
 
 `doc/model.md` records a 2^20-clock record and thirty stopband draws at tt
 on commit aafa3a9 (`make model-long`): 94.01 dB of SNDR over 1056768 clocks,
@@ -211,26 +214,30 @@ current within 1%.
 
 | Block group | tt, uA | ss_cold, uA | ff_hot, uA |
 |---|---|---|---|
-| unit array (490 tap units and the 49-unit reference stack) | 274.9 | 251.6 | 307.8 |
-| bias (op-amp, trim chain, gate-line filters, switch rails) | 200.5 | 165.9 | 245.6 |
-| taps (latches, selects, drivers) at 12.288 MHz | 15.1 | 14.8 | 20.4 |
-| clock buffer and merge pulse generator | 41.3 | 37.7 | 49.2 |
+| unit array (490 tap units and the 49-unit reference stack) | 275.0 | 251.8 | 307.8 |
+| bias (op-amp, trim chain, gate-line filters, switch rails) | 256.5 | 207.6 | 314.5 |
+| taps (latches, selects, drivers, cascode gates) at 12.288 MHz | 46.2 | 47.5 | 52.1 |
+| clock buffer and merge pulse generator | 39.6 | 36.4 | 46.8 |
 
 
 ## Known limits
 
 - The in-band gain is that of the clock-period mean, because of the merge
   pulse, and it follows the pulse's length over process, supply and
-  temperature (0.933 to 0.989 of the DC full scale over the corner
-  crossings). The full-scale row reads DC points and does
-  not see it, and trim at 27 C cannot correct it.
+  temperature: the stream's clock means give 0.987 to 0.993 of the DC level
+  at the three corners, and the corner crossings gave 0.933 to 0.989 on the
+  circuits of commit ff8e47e, before the off cascodes' gates were switched.
+  The full-scale row reads DC points and does not see it, and trim at 27 C
+  cannot correct it.
 - At the crossings of the ranges with 1.71 V, the switch of the largest taps
   keeps -14.3 to 37.6 mV of headroom at full scale against the project's
   50 mV, so at ff_hot_1v71 it works in triode while its cascode keeps 70.8 mV,
   and at ss_cold_1v89 the switch rails' nmos cascode keeps 47.1 mV. The vlow
   regulator's bench refuses its own loop break at three crossings, so no
-  phase margin is printed there. Every other row holds at every crossing
-  (`doc/crossings.md`). The model's rows were not run at the crossings.
+  phase margin is printed there. Every other row held at every crossing
+  (`doc/crossings.md`). These figures are from the circuits of commit
+  ff8e47e; the crossings were not run again after the off cascodes' gates
+  were switched. The model's rows were not run at the crossings.
 - At start-up the differential output overshoots to about 1.35 V, more
   than twice full scale, near the end of the supply ramp before the loop
   takes over (plot above).
@@ -241,9 +248,11 @@ current within 1%.
 - Noise is an estimate from .noise at static codes with the latches
   transparent. ngspice has no periodic noise analysis.
 - Thirty mismatch draws at tt (`doc/mismatch.md`, `make mismatch` on commit
-  a49d5d3) give an untrimmed full scale of 0.5755 to 0.6110 V (sigma 1.51%),
+  a49d5d3, before the off cascodes' gates were switched) give an untrimmed full scale of 0.5755 to 0.6110 V (sigma 1.51%),
   0.5959 to 0.6042 V after trim and a worst fit of 0.095%. The six draws a
   corner of the sign-off run are the first six seeds, so the tails of the
   distribution are seen only in that record.
-- The whole `.ci/run` takes 308 CPU-minutes with the stock ngspice build,
-  against the project's budget of 180 (README, CPU time).
+- The whole `.ci/run` of commit 06f924a took 365 CPU-minutes with the stock
+  ngspice build, against the project's budget of 180 (README, CPU time), and
+  the planted fault with the merge pulse tied off did not finish within
+  signoff's 60 minutes at tt and ff_hot, so that run ended SIGNOFF FAIL.

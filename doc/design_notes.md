@@ -729,6 +729,24 @@ check passes with 0.34 to 0.46 mV (`signoff sim signoff/ourson_taps.toml trim
 slow end of the output's recovery from each merge pulse, and it leaves about
 a quarter of the check's margin.
 
+### The DC transfer renumbered the noise plots
+The model bench read each .noise spectrum by the plot name noise1 or noise3,
+which ngspice numbers from the analyses before it. With the DC transfer's
+second sweep in front, the first model run stopped on "no such plot named
+noise1". Each spectrum is now read with setplot previous, from the integrated
+plot that .noise leaves current.
+
+### Model runs past their time-out
+With the DC transfer a nominal model run took 1344 to 1694 s of CPU in CI's
+set-up, and two scratch runs beside six others passed the bench's 20
+minutes; the time-out is now 35 minutes. In the CI run of commit 06f924a the
+planted fault with the merge pulse tied off took 1521 s at ss_cold but ran
+past 35 minutes at tt and ff_hot, against about 800 s before the cascode
+gates were switched, and the fault stopped at signoff's 60 minutes. Its
+model log shows the DC points, the transfer and the noise done within seven
+minutes at tt, so the steering transient of the faulted circuit is the slow
+part. Its cause was not found, and signoff/pending lists the fault.
+
 ## Delay line
 
 The delay line is checked on its own RTL by two testbenches, and goes through
