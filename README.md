@@ -63,7 +63,8 @@ the stock ngspice build). In that run all 25 rows of `ourson_taps` were met
 and three of its four planted faults were caught; the fourth, the merge
 pulse tied off, failed the sndr row at ss_cold (79.2 dB) but did not finish
 at tt and ff_hot within signoff's 60 minutes, so the run ended SIGNOFF FAIL
-and did not reach the drawn array's configuration. `signoff/pending` lists
+and did not reach the drawn array's configuration, which ends SIGNOFF PASS
+when run alone on a clean clone of commit fbf0eb9. `signoff/pending` lists
 the project's own items that are still open:
 - that planted fault's run time;
 - the headroom and the vlow regulator's margin at some crossings of the

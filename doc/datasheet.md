@@ -203,8 +203,8 @@ the audio band sees the mean. Its parameters at tt in the same run:
 | second harmonic of the clock means, dBc | -112.6 |
 
 `doc/model.md` records a 2^20-clock record and thirty stopband draws at tt
-on commit aafa3a9 (`make model-long`): 94.01 dB of SNDR over 1056768 clocks,
-and a worst stopband of 48.13 dB with 3 of 30 draws at the 50 dB stretch.
+on commit 06f924a (`make model-long`): 90.96 dB of SNDR over 1056768 clocks,
+and a worst stopband of 48.12 dB with 3 of 30 draws at the 50 dB stretch.
 
 ## Supply current
 
