@@ -106,7 +106,7 @@ xmux3a sense trim3 level2_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 xmux3b sense trim3_b level2_0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1
 
 * V-TO-I LOOP
-xamp vdd vss sense vref vbp opamp  ; sense on inp, because the reference stack inverts
+xamp vdd vss sense vref vbp kick kick_b opamp  ; sense on inp, because the reference stack inverts; kick holds its first stage balanced
 
 * CASCODE BIAS
 * vcas is vbp shifted down by ten unit currents through 42 kOhm. A unit source device then

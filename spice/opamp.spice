@@ -1,5 +1,5 @@
 * Two-stage Miller op-amp of the V-to-I loop
-.subckt opamp vdd vss inp inn out
+.subckt opamp vdd vss inp inn out start start_b
 
 * TAIL BIAS
 * Beta multiplier on lvt devices, so it runs from about 1.1 V at ss_cold.
@@ -18,6 +18,13 @@ xs1 kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd
 xs2 kick ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 mult=1  ; copy of xb4, beats xs1 once biased
 xs3 pg kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1  ; narrow, only has to beat the coupling of pg to the ramp
 xs5 n1 kick out vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1
+* start is the bias's own start-up pulse, which holds out low while the supply comes up,
+* and start_b its complement. Meanwhile this gate ties n1 to d1, so both mirror halves are
+* diodes and n1 sits at its balanced level, whatever charge a power-down left on xcc and
+* xcd. When start falls the stage takes over from that level, not from a first stage
+* wound up against its rail.
+xs6 n1 start d1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 mult=1  ; lvt, so start at 1.2 V passes the 0.7 V of the mirror at ss_cold
+xs7 n1 start_b d1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 mult=1  ; lvt at its shortest, passes the level while start is still rising
 
 * INPUT STAGE
 * One tail, so its mismatch and noise are common mode. The source resistors cut gm to
