@@ -11,7 +11,7 @@ DIN := build/stream/din.txt
 GDS := build/gds/unit_array.gds
 EXTRACTED := build/extracted/unit_array_merged.spice
 
-.PHONY: all venv test check signoff stream sim logic flow mismatch model model-long plots coefficients gmid stimulus gds placement crossings clean
+.PHONY: all venv test check signoff stream sim logic flow mismatch model model-long plots coefficients gmid stimulus gds placement crossings dip clean
 
 all: $(COSIM) $(DIN) $(GDS) $(EXTRACTED)
 
@@ -83,10 +83,17 @@ flow:
 CROSSINGS := ss_cold_1v89,ff_hot_1v71,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot
 JOBS ?= 2
 crossings: all
-	-$(RUN) signoff sim crossings/ourson_taps.toml loop startup noise toggle rails stream \
+	-$(RUN) signoff sim crossings/ourson_taps.toml loop startup restart noise toggle rails stream \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/ourson_taps
 	$(RUN) signoff sim crossings/unit_array.toml array --corner $(CROSSINGS) -j $(JOBS) \
 		--out build/crossings/unit_array
+
+# SUPPLY DIP
+# The output after a supply dip from the corner's supply to 0.9 V and back, at the
+# three sign-off corners, outside CI. Results are recorded by hand in the datasheet.
+dip: all
+	$(RUN) signoff sim benches/dip.toml dip --corner tt,ss_cold,ff_hot --samples 0 \
+		-j $(JOBS) --out build/dip
 
 # MISMATCH DRAWS
 # Thirty fixed-seed draws of the trim bench at tt, two at a time, written to doc/mismatch.md

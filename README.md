@@ -140,6 +140,7 @@ are make targets outside CI, whose results are recorded in `doc/`:
 | `make model-long` | the model at tt on a 2^20-clock tone and thirty stopband draws | `doc/model.md` |
 | `make mismatch` | thirty trim draws at tt | `doc/mismatch.md` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | `doc/crossings.md` |
+| `make dip` | the output after a supply dip to 0.9 V, at tt, ss_cold and ff_hot | `doc/datasheet.md` (Operation) |
 | `make plots RUN_NAME=...` | the datasheet's plots from the folders of a finished sign-off run | `doc/*.png` |
 
 ## Layout of the repository
