@@ -257,6 +257,12 @@ bench, test or row that covers the finding, or says that it is still open.
      - Each off cascode's gate goes to vdd.
      - ``model`` bench's DC transfer (rows ``off_current``,
        ``transfer_hd3``); ``sndr`` row.
+   * - R19
+     - A power-up 10 us after a power-down took 2.17 us at ss_cold: charge
+       left on the op-amp's capacitors wound up its first stage.
+     - moderate
+     - The bias's start pulse ties the first stage to its mirror.
+     - ``restart`` row.
 
 Not reached by the reviewers: the op-amp's phase margin with the gate line as
 its load, the vcas bias, latch metastability at reset release, the extraction

@@ -49,6 +49,63 @@ Met at every corner from attempt 5 (`signoff sim signoff/ourson_taps.toml
 startup --corner C -j 1`, settle_us in us). Attempt 7 left the start-up loop
 copy 56.5 deg of phase margin at ff_hot, so attempt 8 raised the output stage.
 
+## restart (project row, limit 2 us)
+
+The restart bench runs the macro from its operating point (trim code 14,
+every tap on outn), takes the supply to 0 V in 1 us, holds it there for
+10 us and ramps it back in 10 us. settle_us runs from the ramp passing
+1.71 V until the output stays within 1% of its level before the power-down.
+Figures are `signoff sim signoff/ourson_taps.toml restart --corner C
+--samples 0`, in us, with steps of at most 10 ns. At 50 ns the unchanged
+circuit gave 1.86 us at ss_cold, because the coarse steps smoothed the
+ringing whose last swing decides when the output leaves the 1% band; the
+deck therefore keeps 10 ns.
+
+Where the time went. Scratch copies of the deck (50 ns steps) shorted
+chosen nodes to vss for the last 0.9 us at 0 V:
+
+| Nodes reset before the ramp | ss_cold |
+|---|---|
+| none | 1.86 |
+| the filtered gate lines vbp_taps, vcas_taps and quiet | 2.38 |
+| vbp, vcas, the bias's kick, timer, hold and the replica's repout | 1.77 |
+| the op-amp's pg, ng and kick | 2.31 |
+| the op-amp's sense, mux node and tail | 1.93 |
+| the op-amp's n1 and cz | 1.06 |
+| the op-amp's n1, cz and d1 | 0.90 |
+
+The power-down leaves the Miller capacitor with its operating charge
+(0.4 V) and couples the mirror node d1 to -0.36 V through xcd. pg is also
+left below ground, so the beta multiplier starts by itself on the ramp and
+the op-amp's own start-up, which would tie n1 to out, does not fire. While
+the bias's kick holds vbp low, the mirror is starved, n1 winds up to 1.03 V
+(0.71 V from the zero state) and the stage takes about 1.5 us longer to
+bring vbp up after kick falls. The filtered lines do sit below ground
+(vbp_taps at -0.62 V after 10 us at ss_cold), but resetting them alone does
+not shorten the start.
+
+| Attempt | Change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| before | circuit of commit 06f924a | 1.19 | 2.17 | 1.55 |
+| 1 | nmos W 1 L 0.5 from n1 to d1, gate on the bias's kick | | 2.10 | |
+| 2 | as 1, nmos_lvt W 4 L 0.15 | 1.17 | 1.81 | 1.55 |
+| 3 | as 2, with a pfet_01v8_lvt W 4 L 0.35 on kick_b beside it | 1.17 | 1.25 | 1.55 |
+
+Met at every corner after attempt 3, which commit 6a0c60b keeps. Two other
+scratch changes were dropped: W 0.42 L 1 in attempt 1 gave 2.13 us, and
+tying n1 to vbp instead of d1 while kick is high made the op-amp a diode
+that held vbp near 0.6 V, so kick never fell and the output never settled
+within the run. The same start from the zero state (the startup bench's ramp
+with this bench's code and taps) went from 1.38 / 0.92 / 1.54 us to
+1.18 / 0.87 / 1.51 us. The planted fault that holds both gates off gives
+2.15 us at ss_cold.
+
+The supply dip of the datasheet (Operation), run once by `make dip` on
+commit d03de3b, still leaves the output 122% (tt), 64% (ss_cold) and 66%
+(ff_hot) of full scale from its level before the dip 56 us after the supply
+is back: the dip does not take the supply low enough to re-arm the bypass
+for its full time, which this change does not touch.
+
 ## headroom (project row, 50 mV)
 
 | Attempt | Change | tt | ss_cold | ff_hot |

@@ -143,6 +143,21 @@ break at three crossings, because opening the loop moved vlow by 2.5 to
 to -109 degrees. The model's sndr and stopband rows were not run at the
 crossings.
 
+### Start-up and restart with the op-amp's balance gate
+
+Commit 6a0c60b ties the op-amp's first stage to its mirror while the bias
+starts, and adds the restart bench. Both start-up benches then ran at the six
+crossings on its circuits (`signoff sim crossings/ourson_taps.toml startup`
+and `... restart`, `--samples 0`):
+
+| Bench | Figure | Limit | ss_cold_1v89 | ff_hot_1v71 | ss_lowrc_cold | ss_lowrc_hot | ff_highrc_cold | ff_highrc_hot |
+|---|---|---|---|---|---|---|---|---|
+| startup | settle_us | at most 2 | 1.74 | 0.62 | 0.63 | 0.84 | 1.64 | 1.42 |
+| startup | bypass_step_pct | -0.1 to 0.1 (project) | +0.006 | +0.007 | -0.012 | -0.007 | +0.004 | +0.009 |
+| restart | settle_us | at most 2 (project) | 1.72 | 0.32 | 1.15 | 0.70 | 1.61 | 1.44 |
+
+The other benches were not rerun at the crossings for this change.
+
 The misses below were written for the first run and are kept as they were
 found. Those still open after the rerun are listed in `signoff/pending`
 with the rerun's figures.

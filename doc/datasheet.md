@@ -40,6 +40,10 @@ generator, 32 taps and the two loads.
   filters with corners below 1 Hz, which keep the loop's own noise off the
   units. A bypass shorts the filters while the bias starts, and a timer
   opens it 9 to 24 us after the supply reaches 1.71 V.
+- While the bias starts, its start pulse holds the gate lines low and ties
+  the op-amp's first stage to its mirror, so the loop takes over from a
+  balanced stage whatever charge an earlier power-down left on the op-amp's
+  capacitors.
 - After reset every tap sits on outn, so the output starts at -0.6 V.
 
 ## Pins
@@ -237,7 +241,9 @@ current within 1%.
   phase margin is printed there. Every other row held at every crossing
   (`doc/crossings.md`). These figures are from the circuits of commit
   ff8e47e; the crossings were not run again after the off cascodes' gates
-  were switched. The model's rows were not run at the crossings.
+  were switched, except the start-up and restart rows, which on commit
+  6a0c60b read 0.62 to 1.74 us and 0.32 to 1.72 us there. The model's rows
+  were not run at the crossings.
 - At start-up the differential output overshoots to about 1.35 V, more
   than twice full scale, near the end of the supply ramp before the loop
   takes over (plot above).
