@@ -42,7 +42,7 @@ Quantized and held for one clock they give 49.2 dB of attenuation from 1.536 to
 
 | Pin | Direction | Description |
 |---|---|---|
-| vdd, vss | supply | 1.71 to 1.89 V |
+| vdd, vss | supply | 1.71 to 1.89 V. Once the bias has started, the supply must stay within this range. After a dip below 1.71 V that does not reach 0 V, the tap bias can stay wrong for much longer than the start-up time, because the gate-line filters hold their lines and the bypass does not re-arm for its full time. |
 | vref | input | 0.6 V reference, high impedance (op-amp gate) |
 | clk_in | input | 12.288 MHz clock |
 | clk | output | buffered clock; clocks the delay line |

@@ -39,7 +39,7 @@ generator, 32 taps and the two loads.
 - The tap units and the switch rails take their bias through pseudo-resistor
   filters with corners below 1 Hz, which keep the loop's own noise off the
   units. A bypass shorts the filters while the bias starts, and a timer
-  opens it 9 to 24 us after the supply reaches 1.71 V.
+  opens it 9 to 24 us after the supply rises from 0 V to 1.71 V.
 - While the bias starts, its start pulse holds the gate lines low and ties
   the op-amp's first stage to its mirror, so the loop takes over from a
   balanced stage whatever charge an earlier power-down left on the op-amp's
@@ -50,7 +50,7 @@ generator, 32 taps and the two loads.
 
 | Pin | Direction | Description |
 |---|---|---|
-| vdd, vss | supply | 1.71 to 1.89 V, -40 to 85 C |
+| vdd, vss | supply | 1.71 to 1.89 V, -40 to 85 C. Once the bias has started, the supply must stay within this range. After a dip below 1.71 V that does not reach 0 V, the tap bias can stay wrong for much longer than the start-up time, because the gate-line filters hold their lines and the bypass does not re-arm for its full time. |
 | vref | input | 0.6 V reference, high impedance (op-amp gate) |
 | clk_in | input | 12.288 MHz clock |
 | clk | output | buffered clock, which also clocks the delay line |
