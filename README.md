@@ -58,13 +58,13 @@ pins. The delay line (`rtl/delay_line.sv`) drives them.
 The datasheet (`doc/datasheet.md`) gives every row of the specification
 with its limit, its figure at each corner and where the figure comes from
 (model, schematic or extracted array), from the `signoff run` of commit
-06f924a in CI's set-up (`.ci/run` on a clean clone with an empty HOME and
-the stock ngspice build). In that run all 25 rows of `ourson_taps` were met
-and three of its four planted faults were caught; the fourth, the merge
-pulse tied off, failed the sndr row at ss_cold (79.2 dB) but did not finish
-at tt and ff_hot within signoff's 60 minutes, so the run ended SIGNOFF FAIL
-and did not reach the drawn array's configuration, which ends SIGNOFF PASS
-when run alone on a clean clone of commit fbf0eb9. `signoff/pending` lists
+0a8b222 in CI's set-up (`.ci/run` on a clean clone with an empty HOME and
+the stock ngspice build). In that run all 26 rows of `ourson_taps` were met
+and four of its five planted faults were caught; the fifth, the merge pulse
+tied off, did not finish within signoff's 60 minutes at any corner. That
+fault is listed, so the run ended SIGNOFF OPEN, and the drawn array's
+configuration (`signoff/unit_array.toml`) then ended SIGNOFF PASS.
+`signoff/pending` lists
 the project's own items that are still open:
 - that planted fault's run time;
 - the headroom and the vlow regulator's margin at some crossings of the
@@ -81,28 +81,28 @@ up to eight ran at once, which bounds its CPU time from above.
 
 | Bench | Runs | CPU s a run | CPU-minutes | Source |
 |---|---|---|---|---|
-| stream, with its model block runs | 3 | 2227 to 2437 (deck 1329 to 1428, model blocks 897 to 1009) | 116.4 | own CPU figure |
-| model, nominal, with the DC transfer | 3 | 1344 to 1694 | 77.5 | own CPU figure |
-| model, mismatch draws | 18 | 20 to 59 | 12.1 | own CPU figure |
-| trim | 18 | 218 to 286 | 74.3 | own CPU figure |
-| loop | 3 | 232 to 329 | 14.0 | wall time |
-| toggle | 3 | 166 to 207 | 9.3 | wall time |
-| startup | 3 | 127 to 193 | 7.8 | wall time |
-| noise | 3 | 98 to 168 | 6.9 | wall time |
-| rails | 3 | 99 to 111 | 5.2 | wall time |
-| flow | 1 | 155 | 2.6 | wall time |
-| logic | 1 | 22 | 0.4 | wall time |
-| planted fault merge_pulse_tied_off (model at three corners) | 3 | 1521 at ss_cold; tt and ff_hot stopped after about 35 minutes each | not finished | own CPU figure and wall time |
-| the other three planted faults | 7 | | not separated | |
+| stream, with its model block runs | 3 | 1478 to 1586 (deck 739 to 813, model blocks 721 to 773) | 75.8 | own CPU figure |
+| model, nominal, with the DC transfer | 3 | 995 to 1097 | 52.9 | own CPU figure |
+| model, mismatch draws | 18 | 14 to 29 | 5.8 | own CPU figure |
+| trim | 18 | 123 to 154 | 40.1 | own CPU figure |
+| restart | 3 | 208 to 262 | 11.8 | wall time |
+| loop | 3 | 139 to 218 | 9.2 | wall time |
+| toggle | 3 | 121 to 139 | 6.5 | wall time |
+| startup | 3 | 72 to 99 | 4.1 | wall time |
+| noise | 3 | 59 to 85 | 3.6 | wall time |
+| rails | 3 | 56 to 70 | 3.2 | wall time |
+| flow | 1 | 74 | 1.2 | wall time |
+| logic | 1 | 11 | 0.2 | wall time |
+| planted fault merge_pulse_tied_off (model at three corners) | 3 | none finished within signoff's 60 minutes | not finished | signoff's time-out |
+| the other four planted faults (restart, startup, noise, logic reruns) | 10 | 677, 300, 115 and 12 s a fault, wall time of signoff's item | not separated | wall time |
+| drawn array's configuration | 1 | 314 s of spec, 196 s of DRC | | wall time |
 
-The whole `.ci/run` took 365 CPU-minutes (user and system time of every
-process, `/usr/bin/time`), 108 minutes on 8 cores, and stopped at the
-planted fault above. That is over the project's budget of 180 CPU-minutes
-for CI, and `signoff/pending` lists it. The model's steering run by Gear's
-method takes 850 to 1300 s of CPU with the stock ngspice build, and it runs
-nine times (model bench, stream bench and the model fault, at three corners
-each). The nominal model runs took 1344 to 1694 s against 912 to 942 s in
-the run of commit ff8e47e, most of the difference being the DC transfer.
+The whole `.ci/run` took 261 CPU-minutes (user and system time of every
+process, `/usr/bin/time`) and 96 minutes on 8 cores. That is over the
+project's budget of 180 CPU-minutes for CI, and `signoff/pending` lists it.
+The planted merge-pulse fault alone held the run for its full 60 minutes.
+The model's steering run by Gear's method runs nine times (model bench,
+stream bench and the model fault, at three corners each).
 
 ## Running it
 

@@ -98,7 +98,7 @@ moderate.
 
 ## Results
 
-Figures from the sign-off run of commit 06f924a in CI's set-up (`.ci/run` on a clean clone, the stock ngspice build): the schematic blocks with
+Figures from the sign-off run of commit 0a8b222 in CI's set-up (`.ci/run` on a clean clone, the stock ngspice build): the schematic blocks with
 estimated wiring, the unit array as drawn and extracted (capacitance only,
 each group's parallel units merged), and the behavioural model with its
 parameters from the block runs that its bench makes at each corner and draw.
@@ -107,32 +107,33 @@ where samples are listed. `signoff/pending` lists every row still open.
 
 | Row | Limit | From | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| stream: worst sample against the ideal FIR, % of 0.6 V | at most 1 | schematic, extracted array | 0.043 | 0.064 | 0.059 |
-| stream: first sample after reset, % of 0.6 V | (reported) | schematic, extracted array | 0.043 | 0.064 | 0.015 |
-| stream: rms residual after gain and offset, % of 0.6 V | (reported) | schematic, extracted array | 0.0118 | 0.0220 | 0.0147 |
+| stream: worst sample against the ideal FIR, % of 0.6 V | at most 1 | schematic, extracted array | 0.042 | 0.064 | 0.059 |
+| stream: first sample after reset, % of 0.6 V | (reported) | schematic, extracted array | 0.042 | 0.064 | 0.015 |
+| stream: rms residual after gain and offset, % of 0.6 V | (reported) | schematic, extracted array | 0.0119 | 0.0219 | 0.0146 |
 | stream: gain of the samples; of the clock-period means | (reported) | schematic, extracted array | 0.9999; 0.9894 | 0.9999; 0.9929 | 1.0005; 0.9867 |
-| model against the transistors over the stream, rms, % of 0.6 V | at most 0.5 | model and transistors | 0.0236 | 0.0410 | 0.0284 |
+| model against the transistors over the stream, rms, % of 0.6 V | at most 0.5 | model and transistors | 0.0240 | 0.0414 | 0.0282 |
 | share of the stream residual that the model explains, samples; clock means, % | (reported) | model and transistors | -0.5; 99.7 | -1.0; 99.2 | -0.3; 99.3 |
 | power over the stream, delay line excluded, mW | at most 1.5 at tt | schematic, extracted array | 1.111 | 0.929 | 1.363 |
-| full scale after trim, 6 mismatch samples, V | 0.582 to 0.618 | schematic, extracted array | 0.5959 to 0.6034 | 0.5954 to 0.6038 | 0.5965 to 0.6035 |
-| full scale before trim, 6 samples, V | (reported) | schematic, extracted array | 0.5787 to 0.6045 | 0.5788 to 0.6044 | 0.5783 to 0.6045 |
-| trim code chosen at 27 C and 1.8 V, samples 1 to 6 | (reported) | schematic, extracted array | 10 6 7 7 7 7 | 10 6 7 7 7 7 | 10 6 7 7 7 7 |
-| fit of the impulse against the DC tap currents, 6 samples, % of largest tap | at most 0.5 | schematic, extracted array | 0.135 | 0.179 | 0.165 |
-| SNDR, -3 dBFS 1 kHz, 20 Hz to 20 kHz, dB | at least 88 | model | 90.9 | 90.0 | 90.4 |
-| third harmonic in that record, dBc | (reported) | model | -91.9 | -91.1 | -91.3 |
-| third harmonic of that tone through the DC transfer of 33 codes alone, dBc | at most -100 (project) | schematic, extracted array, into the model | -128.2 | -128.0 | -128.4 |
+| full scale after trim, 6 mismatch samples, V | 0.582 to 0.618 | schematic, extracted array | 0.5979 to 0.6036 | 0.5972 to 0.6037 | 0.5986 to 0.6038 |
+| full scale before trim, 6 samples, V | (reported) | schematic, extracted array | 0.5930 to 0.6036 | 0.5930 to 0.6036 | 0.5931 to 0.6037 |
+| trim code chosen at 27 C and 1.8 V, samples 1 to 6 | (reported) | schematic, extracted array | 7 7 8 8 7 7 | 7 7 8 8 7 7 | 7 7 8 8 7 7 |
+| fit of the impulse against the DC tap currents, 6 samples, % of largest tap | at most 0.5 | schematic, extracted array | 0.121 | 0.266 | 0.178 |
+| SNDR, -3 dBFS 1 kHz, 20 Hz to 20 kHz, dB | at least 88 | model | 90.8 | 90.0 | 90.4 |
+| third harmonic in that record, dBc | (reported) | model | -91.8 | -91.1 | -91.3 |
+| third harmonic of that tone through the DC transfer of 33 codes alone, dBc | at most -100 (project) | schematic, extracted array, into the model | -128.2 | -127.5 | -128.9 |
 | largest summed current of the off-side cascodes over those codes, nA | at most 1 (project) | schematic, extracted array | 3.2e-19 | 3.7e-26 | 1.1e-14 |
-| stopband 1.536 to 6.144 MHz, worst of 6 draws, dB | at least 45 (stretch 50) | model, extracted array | 48.2 | 48.0 | 48.3 |
+| stopband 1.536 to 6.144 MHz, worst of 6 draws, dB | at least 45 (stretch 50) | model, extracted array | 48.5 | 48.4 | 48.6 |
 | in-band noise at mid-scale, dB below full scale (.noise estimate) | at least 94 (stretch 100) | schematic, extracted array | 103.6 | 103.4 | 104.0 |
 | in-band noise with every tap on outp, dB below full scale | at least 94 (project) | schematic, extracted array | 101.1 | 100.2 | 101.6 |
-| full-scale shift from leakage across the gate-line filter, % | within 0.1 (project) | schematic, extracted array | 2.3e-05 | 0.00018 | 0.00018 |
+| full-scale shift from leakage across the gate-line filter, % | within 0.1 (project) | schematic, extracted array | 2.7e-05 | 0.00019 | 0.00018 |
 | V-to-I loop phase margin, worse of codes 0 and 15, deg | at least 60 | schematic, extracted array | 73.8 | 76.6 | 70.9 |
 | V-to-I loop phase margin with the filters bypassed, deg | (reported) | schematic, extracted array | 62.4 | 63.7 | 60.2 |
 | vlow regulator phase margin, worse of 0 and 8 uA, deg | at least 60 (project) | schematic, extracted array | 72.8 | 76.6 | 68.5 |
-| bias start-up from the supply at 1.71 V, us | at most 2 | schematic, extracted array | 1.35 | 0.92 | 1.55 |
+| bias start-up from the supply at 1.71 V, us | at most 2 | schematic, extracted array | 1.21 | 0.93 | 1.55 |
+| bias start-up after 10 us at 0 V from the running macro, us | at most 2 (project) | schematic, extracted array | 1.17 | 1.25 | 1.55 |
 | step when the filter bypass opens, % of full scale | within 0.1 (project) | schematic, extracted array | 0.007 | 0.007 | 0.008 |
 | headroom, smallest Vds - Vdsat, mV | at least 50 (project) | schematic, extracted array | 69.7 | 72.2 | 64.6 |
-| toggle: 218 units toggling against the code held, uV | at most 10 (project) | schematic, extracted array | 2.3 | 1.5 | 1.9 |
+| toggle: 218 units toggling against the code held, uV | at most 10 (project) | schematic, extracted array | 2.4 | 1.5 | 1.9 |
 | latch hold margin at the kit flip-flop's least clock-to-q, ns | at least 0.1 (project) | schematic, extracted array | 0.37 | 0.52 | 0.26 |
 
 The drawn unit array (`signoff/unit_array.toml`) has its own row, the worst
@@ -244,9 +245,10 @@ current within 1%.
   were switched, except the start-up and restart rows, which on commit
   6a0c60b read 0.62 to 1.74 us and 0.32 to 1.72 us there. The model's rows
   were not run at the crossings.
-- At start-up the differential output overshoots to about 1.35 V, more
-  than twice full scale, near the end of the supply ramp before the loop
-  takes over (plot above).
+- At start-up the differential output overshoots near the end of the
+  supply ramp before the loop takes over: to 0.84 V at tt from the zero
+  state (plot above), and to 1.35 V, more than twice full scale, at ss_cold
+  after a power-down (restart bench).
 - The bypass of the gate-line filters opens on a timer started by the
   bias's kick, 9 to 24 us after t0, not on a check that the loop has settled.
 - The kit's MOS models here have gate tunnelling off (igcmod and igbmod are
@@ -257,8 +259,12 @@ current within 1%.
   a49d5d3, before the off cascodes' gates were switched) give an untrimmed full scale of 0.5755 to 0.6110 V (sigma 1.51%),
   0.5959 to 0.6042 V after trim and a worst fit of 0.095%. The six draws a
   corner of the sign-off run are the first six seeds, so the tails of the
-  distribution are seen only in that record.
-- The whole `.ci/run` of commit 06f924a took 365 CPU-minutes with the stock
+  distribution are seen only in that record. Since commit 6a0c60b added two
+  devices to the op-amp, the same seeds give other draws in the sign-off run
+  (trim codes 7 7 8 8 7 7 against 10 6 7 7 7 7 before), and the record has
+  not been made again.
+- The whole `.ci/run` of commit 0a8b222 took 261 CPU-minutes with the stock
   ngspice build, against the project's budget of 180 (README, CPU time), and
   the planted fault with the merge pulse tied off did not finish within
-  signoff's 60 minutes at tt and ff_hot, so that run ended SIGNOFF FAIL.
+  signoff's 60 minutes at any corner. That fault is listed, so the run ended
+  SIGNOFF OPEN.
