@@ -1,9 +1,9 @@
 Ourson-Taps restart: bias start-up on a 10 us supply ramp shortly after a power-down
 * The macro runs from its operating point, the supply falls to 0 V in 1 us, stays
-* there for 10 us and ramps back in 10 us. Every tap is steered to outp. The start is
-* timed from t0, when the ramp passes 1.71 V, and judged against the output before the
-* power-down. The taps sit in the delay line's reset state, all on outn. The run goes
-* on until the gate-line filters have opened.
+* there for 10 us and ramps back in 10 us, with every tap in the delay line's reset
+* state, all on outn. The start is timed from t0, when the ramp passes 1.71 V, and
+* judged against the output before the power-down. The run goes on until the
+* gate-line filters have opened.
 
 .include $ROOT/spice/ourson_taps.spice
 .include $ROOT/spice/bias.spice
@@ -12,58 +12,7 @@ Ourson-Taps restart: bias start-up on a 10 us supply ramp shortly after a power-
 * The operating point at t = 0 is the running macro at the corner's supply.
 vsupply vdd 0 dc {vdd} pwl(0 {vdd} 1u 0 11u 0 21u {vdd})
 vramp supply_ramp 0 dc {vdd} pwl(0 {vdd} 1u 0 11u 0 21u {vdd})
-vreference vref_source 0 dc 0.6 ac 1
-rreference vref_source vref 1k
-
-* TRIM CODE 14
-* A high full scale, which restarts more slowly than code 7.
-rtrim0 0 trim0 1k
-rtrim1 supply_ramp trim1 1k
-rtrim2 supply_ramp trim2 1k
-rtrim3 supply_ramp trim3 1k
-
-* CLOCK HELD LOW
-vclock clk_in 0 0
-
-* EVERY TAP ON OUTN
-rd0 0 d0 1k
-rd1 0 d1 1k
-rd2 0 d2 1k
-rd3 0 d3 1k
-rd4 0 d4 1k
-rd5 0 d5 1k
-rd6 0 d6 1k
-rd7 0 d7 1k
-rd8 0 d8 1k
-rd9 0 d9 1k
-rd10 0 d10 1k
-rd11 0 d11 1k
-rd12 0 d12 1k
-rd13 0 d13 1k
-rd14 0 d14 1k
-rd15 0 d15 1k
-rd16 0 d16 1k
-rd17 0 d17 1k
-rd18 0 d18 1k
-rd19 0 d19 1k
-rd20 0 d20 1k
-rd21 0 d21 1k
-rd22 0 d22 1k
-rd23 0 d23 1k
-rd24 0 d24 1k
-rd25 0 d25 1k
-rd26 0 d26 1k
-rd27 0 d27 1k
-rd28 0 d28 1k
-rd29 0 d29 1k
-rd30 0 d30 1k
-rd31 0 d31 1k
-
-* MACRO
-xdut vdd 0 vref clk_in clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 trim0 trim1 trim2 trim3 outp outn ourson_taps
-cline clk 0 64f
-cnextp outp 0 2p
-cnextn outn 0 2p
+.include $ROOT/benches/held_macro.inc
 
 .control
 set failed = 0
@@ -77,8 +26,6 @@ echo "t0_us = $&t0_us"
 * The filtered gate lines at the end of the 10 us at 0 V.
 meas tran vbp_taps_off find v(xdut.vbp_taps) at=10.9u
 meas tran vcas_taps_off find v(xdut.vcas_taps) at=10.9u
-echo "vbp_taps_off_v = $&vbp_taps_off"
-echo "vcas_taps_off_v = $&vcas_taps_off"
 
 * OUTPUT SETTLING
 * The output is judged against its level before the power-down. An output still
@@ -97,7 +44,6 @@ let deviation = abs(differential - before)
 let magnitude = abs(differential)
 let peak_after = 0
 meas tran peak_after max magnitude from=$&t0 to=$&run_end
-echo "peak_after_v = $&peak_after"
 if abs(final - before) > band
   echo "not settled: the output ends at $&final V, outside 1% of $&before V"
   let settle_us = 1e6*(run_end - t0)
